@@ -1,0 +1,30 @@
+"""Canary search on the whole loop with the reduced array, at the corner and sample that sign-off set."""
+
+import sys
+from pathlib import Path
+
+import spice_run
+
+DECK = Path(__file__).with_name("search.sp")
+
+
+def search(folder=None):
+    found = spice_run.run(DECK, "search", folder=folder)
+    loop_set_mv, code, cal_fail = spice_run.need(found, "loop_set_mv", "code", "cal_fail")
+    return loop_set_mv, int(code), int(cal_fail)
+
+
+def main():
+    try:
+        loop_set_mv, code, cal_fail = search()
+    except spice_run.SimulationError as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 1
+    print(f"loop_set_mv = {loop_set_mv:.2f}")
+    print(f"code = {code}")
+    print(f"cal_fail = {cal_fail}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

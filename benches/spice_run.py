@@ -1,0 +1,89 @@
+"""Runs a testbench deck of the project in ngspice under a sign-off corner header, and reads its figures."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
+ERROR = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|no such vector|measure.*failed", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def figures(text):
+    """Every `name = number` line of an ngspice log. A line of that shape whose value is no number is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise SimulationError(f"unreadable figure line: {line.strip()}") from None
+    return found
+
+
+def inline(path, replace, seen=()):
+    """The deck's lines with the project's includes read in, $ROOT expanded and `replace` applied."""
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.replace("$ROOT", str(ROOT))
+        for old, new in replace.items():
+            line = line.replace(old, new)
+        match = INCLUDE.match(line)
+        if match:
+            target = (path.parent / match[1]).resolve()
+            if not target.is_file():
+                raise SimulationError(f"{path.name}: no file {match[1]}")
+            if target not in seen:
+                lines += inline(target, replace, (*seen, path.resolve()))
+            continue
+        lines.append(line)
+    return lines
+
+
+def link_cosim(lines, folder):
+    """ngspice lowers the case of sim_args paths, so each co-simulation file is linked into the run folder."""
+    out = []
+    for number, line in enumerate(lines):
+        match = re.search(r'sim_args\s*=\s*\[\s*"([^"]+)"', line)
+        if match:
+            target = Path(match[1])
+            if not target.is_file():
+                raise SimulationError(f"no co-simulation file {target}: run make first")
+            link = folder / f"cosim{number}.vvp"
+            link.unlink(missing_ok=True)
+            link.symlink_to(target)
+            line = line.replace(match[1], f"./{link.name}")
+        out.append(line)
+    return out
+
+
+def run(deck, name, replace=None, folder=None):
+    """Simulate one deck at the corner that sign-off set, and return its figures."""
+    folder = Path(folder or os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    body = inline(deck, replace or {})
+    text = [f"* {name}", f".include {header}", f".include {netlist}", *link_cosim(body[1:], folder)]
+    deck_file = folder / f"{name}.sp"
+    deck_file.write_text("\n".join(text) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return figures(done.stdout)
+
+
+def need(found, *names):
+    """The named figures, or an error naming the first that the run did not print."""
+    for name in names:
+        if name not in found:
+            raise SimulationError(f"the run printed no figure {name}")
+    return [found[name] for name in names]

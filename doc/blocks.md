@@ -1,0 +1,44 @@
+# Niakeep blocks and ports
+
+Every block is one hand-written SPICE subcircuit in cells/, named as its file. Port order is fixed here, and every
+testbench and parent instantiates in this order. Supplies are VDD (always-on, 1.62 to 1.98 V), VSS, VREF (1.2 V
+reference into the DAC string), VDDP (switched periphery supply) and VDDAR (array supply). Logic inputs and
+outputs of always-on blocks swing between VSS and VDD. Control signals are active high unless named with _B.
+
+## Array and periphery
+
+| Block | Ports, in order | Notes |
+|---|---|---|
+| bitcell | BL BLB WL VDDAR VSS | 6T; node Q sits on the BL side, so a stored 1 reads as BL high |
+| canary_cell | BL BLB WL VDDAR VSS SKA SKB SKC | same 6T, every device at least 4x the area; NMOS leakers on Q in groups of 1 (SKA), 2 (SKB) and 4 (SKC) units; the weak value is Q = 1 |
+| skew_bias | NBIAS SKEW_EN SKEW0 SKEW1 SKA SKB SKC VDD VSS | drives SKA to NBIAS while SKEW_EN, SKB while SKEW_EN and SKEW0, SKC while SKEW_EN and SKEW1; a line that is off is held at VSS, so 1, 3, 5 or 7 units are on |
+| array | BL0..BL15 BLB0..BLB15 WL0..WL15 WLC VDDAR VSS SKA SKB SKC | 16 rows of bitcells (row r is word r, column i is bit i) and the canary row on WLC, on the same bit lines |
+| array_reduced | same ports as array | the canary row, word 0 in full and column 0 in full; the search, wake and hold testbenches use it |
+| column | BL BLB DIN DOUT PRE_B WEN SAE HOLD ISO VDDP VDDAR VDD VSS | precharge and equaliser, write driver, latch sense amplifier behind isolation, output latch, BL keepers (on in HOLD), DOUT clamp to 0 on ISO |
+| rowdec | A0 A1 A2 A3 CANSEL WL_EN HOLD WL0..WL15 WLC VDDP VDD VSS | WL of the addressed row, or WLC when CANSEL, high while WL_EN; every WL and WLC clamped to VSS in HOLD |
+| timing | CLK ACC WR HOLD PRE_B WL_EN SAE WEN VDDP VDD VSS | precharge while CLK is high; WL_EN while CLK is low in an access cycle (ACC); SAE after an inverter delay in a read; WEN in a write (WR) |
+
+## Retention loop and switches
+
+| Block | Ports, in order | Notes |
+|---|---|---|
+| dac | VREF D0 D1 D2 D3 D4 VDAC VDD VSS | res_xhigh_po string, VDAC = 0.30 V + 20 mV x code, code = D4..D0 |
+| error_amp | see cells/error_amp.spice | instantiated by regulator only |
+| comparator | see cells/comparator.spice | instantiated by regulator only |
+| regulator | VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP | header, bias, error amplifier, bleeder, discharge and comparator; the bias runs while REG_EN or SKEW_EN, and NBIAS is the gate of its NMOS bias diode; CMP is high once VDDAR is below VDAC + 40 mV while DIS_EN |
+| switches | VDD VSS VDDP VDDAR PGH_EN PSW_EN | PGH joins VDDP to VDD while PGH_EN, PSW joins VDDAR to VDD while PSW_EN |
+
+## Controller
+
+| Block | Ports, in order | Notes |
+|---|---|---|
+| controller | CLK RST_N CS WE CAL SLEEP CMP ADDR0..ADDR3 DIN0..DIN15 DOUT0..DOUT15 ACC WR CANSEL RA0..RA3 WD0..WD15 HOLD ISO PGH_EN PSW_EN REG_EN DIS_EN SKEW_EN DC0..DC4 CODE0..CODE4 READY SLEEP_ACK CAL_DONE CAL_FAIL VDD VSS | the RTL of rtl/niakeep_ctrl.sv as a d_cosim instance; inputs through ADC bridges, every output through a bridge and a sky130_fd_sc_hd buffer as transistors |
+
+## Top level
+
+| Block | Ports, in order |
+|---|---|
+| niakeep | CLK RST_N CS WE CAL SLEEP SKEW0 SKEW1 ADDR0..ADDR3 DIN0..DIN15 DOUT0..DOUT15 CODE0..CODE4 READY SLEEP_ACK CAL_DONE CAL_FAIL VDD VSS VREF |
+
+The estimated wire loads (bit lines, word lines, VDDAR and VDDP) are placed in niakeep, outside array, so that
+they can be dropped once the array is drawn.
