@@ -6,7 +6,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 
 DRIVER_MODES := rw macro search retention wake sleep
-DRIVERS := $(foreach mode,$(DRIVER_MODES),build/bench/driver_$(mode).vvp)
+DRIVERS := $(foreach mode,$(DRIVER_MODES),build/bench/driver_$(mode).so)
 
 .PHONY: all rtl drivers macro ci signoff pending test clean
 
@@ -15,6 +15,9 @@ all: rtl drivers build/cells/niakeep_reduced.spice
 -include rtl.mk
 
 # BENCH DRIVERS
+# The pin driver runs under Verilator, because Icarus can serve only one co-simulation in a run and the
+# controller takes it. ngspice's vlnggen script builds one shared library per testbench mode.
+DRIVER_SOURCES := benches/driver_ports.v benches/niakeep_driver.sv
 driver_index_rw := 0
 driver_index_macro := 1
 driver_index_search := 2
@@ -24,9 +27,11 @@ driver_index_sleep := 5
 
 drivers: $(DRIVERS)
 
-build/bench/driver_%.vvp: benches/niakeep_driver.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -P niakeep_driver.MODE=$(driver_index_$*) -o $@ $<
+build/bench/driver_%.so: $(DRIVER_SOURCES)
+	@rm -rf build/bench/$* && mkdir -p build/bench/$*
+	cd build/bench/$* && ngspice vlnggen -- --timing -Wno-fatal -GMODE=$(driver_index_$*) \
+	  $(addprefix $(CURDIR)/,$(DRIVER_SOURCES)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	cp build/bench/$*/driver_ports.so $@
 
 # REDUCED TOP LEVEL
 # The search, wake and hold testbenches take the top level with the array reduced to its canary row, word 0 and

@@ -1,8 +1,8 @@
 Niakeep whole macro: calibration, 16 writes, 5 us sleep, wake, 16 reads
 .include ../cells/niakeep.spice
 .include harness.inc
-.model driver_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/driver_macro.vvp"]
-.tran 1n 120u
+.model driver_model d_cosim simulation="$ROOT/build/bench/driver_macro.so" delay=100p irreversible=2
+.tran 10n 120u
 .control
 set num_threads=1
 save v(done) v(bits0) v(bits1) v(bits2) v(bits3) v(bits4) v(bits5) v(bits6) v(bits7) v(bits8) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail) v(sleep_ack)

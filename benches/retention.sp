@@ -1,8 +1,8 @@
 Niakeep retention: full array written with a checkerboard, 5 us of sleep at the searched code, wake, 16 reads
 .include ../cells/niakeep.spice
 .include harness.inc
-.model driver_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/driver_retention.vvp"]
-.tran 1n 16u
+.model driver_model d_cosim simulation="$ROOT/build/bench/driver_retention.so" delay=100p irreversible=2
+.tran 10n 16u
 .control
 set num_threads=1
 save v(done) v(bits0) v(bits1) v(bits2) v(bits3) v(bits4) v(bits5) v(bits6) v(bits7) v(bits8) v(sleep_ack) v(xdut.vddar)

@@ -1,8 +1,8 @@
 Niakeep read and write: checkerboard and inverse on words 0, 5, 10 and 15 at 50 MHz
 .include ../cells/niakeep.spice
 .include harness.inc
-.model driver_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/driver_rw.vvp"]
-.tran 1n 800n
+.model driver_model d_cosim simulation="$ROOT/build/bench/driver_rw.so" delay=100p irreversible=2
+.tran 10n 800n
 .control
 set num_threads=1
 save v(done) v(bits0) v(bits1) v(bits2) v(bits3) v(bits4) v(bits5) v(bits6) v(bits7) v(bits8)

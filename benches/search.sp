@@ -1,8 +1,8 @@
 Niakeep canary search on the reduced array, then sleep at the calibrated code
 .include ../build/cells/niakeep_reduced.spice
 .include harness.inc
-.model driver_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/driver_search.vvp"]
-.tran 1n 100u
+.model driver_model d_cosim simulation="$ROOT/build/bench/driver_search.so" delay=100p irreversible=2
+.tran 10n 100u
 .control
 set num_threads=1
 save v(done) v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)

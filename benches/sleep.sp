@@ -1,8 +1,8 @@
 Niakeep sleep current: full array held at the reset code, loop idle
 .include ../cells/niakeep.spice
 .include harness.inc
-.model driver_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/driver_sleep.vvp"]
-.tran 1n 14u
+.model driver_model d_cosim simulation="$ROOT/build/bench/driver_sleep.so" delay=100p irreversible=2
+.tran 10n 14u
 .control
 set num_threads=1
 save v(sleep_ack) v(xdut.vddar) i(vvdd) i(vvref)

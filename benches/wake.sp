@@ -1,8 +1,8 @@
 Niakeep wake-up: short sleep at the reset code, wake, first read of word 0
 .include ../build/cells/niakeep_reduced.spice
 .include harness.inc
-.model driver_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/driver_wake.vvp"]
-.tran 1n 20u
+.model driver_model d_cosim simulation="$ROOT/build/bench/driver_wake.so" delay=100p irreversible=2
+.tran 10n 20u
 .control
 set num_threads=1
 save v(done) v(first_read) v(sleep) v(xdut.vddar)

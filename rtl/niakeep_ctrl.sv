@@ -1,0 +1,300 @@
+// Access register, canary search and sleep sequencer of the Niakeep macro.
+`timescale 1ns / 1ps
+
+module niakeep_ctrl #(
+  parameter logic [4:0] RESET_CODE = 5'd31  // code held from reset until the first calibration
+) (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        CS,
+  input  logic        WE,
+  input  logic        CAL,
+  input  logic        SLEEP,
+  input  logic        CMP,
+  input  logic [3:0]  ADDR,
+  input  logic [15:0] DIN,
+  input  logic [15:0] DOUT,
+  output logic        ACC,
+  output logic        WR,
+  output logic        CANSEL,
+  output logic [3:0]  RA,
+  output logic [15:0] WD,
+  output logic        HOLD,
+  output logic        ISO,
+  output logic        PGH_EN,
+  output logic        PSW_EN,
+  output logic        REG_EN,
+  output logic        DIS_EN,
+  output logic        SKEW_EN,
+  output logic [4:0]  DC,
+  output logic [4:0]  CODE,
+  output logic        READY,
+  output logic        SLEEP_ACK,
+  output logic        CAL_DONE,
+  output logic        CAL_FAIL
+);
+
+  // WAITS IN CLK CYCLES
+  localparam logic [7:0] BIAS_WAIT       = 8'd5;    // regulator bias start-up before PSW opens
+  localparam logic [7:0] CMP_BLANK       = 8'd4;
+  localparam logic [7:0] DISCHARGE_LIMIT = 8'd250;
+  localparam logic [7:0] SETTLE_WAIT     = 8'd100;
+  localparam logic [7:0] TRIAL_WAIT      = 8'd150;  // 3 us at 50 MHz
+  localparam logic [7:0] VDDP_WAIT       = 8'd20;
+  localparam logic [7:0] VDDAR_WAIT      = 8'd5;
+
+  localparam logic [4:0]  SAFE_CODE = 5'd31;
+  localparam logic [15:0] WEAK_WORD = 16'hFFFF;
+
+  typedef enum logic [3:0] {
+    IDLE, LEAVE, WRITE, BIAS, DISCHARGE, SETTLE, TRIAL, ASLEEP,
+    VDDP_UP, VDDAR_UP, RELEASE, READ
+  } state_t;
+
+  state_t      state;
+  logic [7:0]  count;
+  logic        reset_meta, reset_sync;
+  logic        cmp_meta, cmp_sync;
+  logic        calibrating, armed, aborted, confirming;
+  logic [4:0]  low, high, trial;
+
+  // RESET SYNCHRONISER
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N) {reset_sync, reset_meta} <= 2'b00;
+    else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
+
+  // CMP SYNCHRONISER
+  always_ff @(posedge CLK or negedge reset_sync)
+    if (!reset_sync) {cmp_sync, cmp_meta} <= 2'b00;
+    else             {cmp_sync, cmp_meta} <= {cmp_meta, CMP};
+
+  // SEARCH STEP
+  logic        pass;
+  logic [4:0]  next_low, next_high, next_trial;
+  assign pass       = &DOUT;
+  assign next_low   = pass ? low : trial + 5'd1;
+  assign next_high  = pass ? trial : high;
+  assign next_trial = 5'(({1'b0, next_low} + {1'b0, next_high}) >> 1);
+
+  // SEQUENCER
+  always_ff @(posedge CLK or negedge reset_sync) begin
+    if (!reset_sync) begin
+      state       <= IDLE;
+      count       <= '0;
+      ACC         <= 1'b0;
+      WR          <= 1'b0;
+      CANSEL      <= 1'b0;
+      RA          <= '0;
+      WD          <= '0;
+      HOLD        <= 1'b0;
+      ISO         <= 1'b0;
+      PGH_EN      <= 1'b1;
+      PSW_EN      <= 1'b1;
+      REG_EN      <= 1'b0;
+      DIS_EN      <= 1'b0;
+      SKEW_EN     <= 1'b0;
+      DC          <= RESET_CODE;
+      CODE        <= RESET_CODE;
+      READY       <= 1'b0;
+      SLEEP_ACK   <= 1'b0;
+      CAL_DONE    <= 1'b0;
+      CAL_FAIL    <= 1'b0;
+      calibrating <= 1'b0;
+      armed       <= 1'b1;
+      aborted     <= 1'b0;
+      confirming  <= 1'b0;
+      low         <= '0;
+      high        <= SAFE_CODE;
+      trial       <= '0;
+    end else begin
+      count <= count + 8'd1;
+      DC    <= calibrating ? trial : CODE;
+      if (!CAL) armed <= 1'b1;
+
+      case (state)
+        IDLE: begin
+          ACC    <= READY & CS;
+          WR     <= READY & CS & WE;
+          CANSEL <= 1'b0;
+          if (READY & CS) begin
+            RA <= ADDR;
+            WD <= DIN;
+          end
+
+          // An access taken at this edge still runs in the LEAVE cycle.
+          if (CAL && armed) begin
+            READY       <= 1'b0;
+            CAL_DONE    <= 1'b0;
+            CAL_FAIL    <= 1'b0;
+            SKEW_EN     <= 1'b1;
+            calibrating <= 1'b1;
+            armed       <= 1'b0;
+            aborted     <= 1'b0;
+            confirming  <= 1'b0;
+            low         <= '0;
+            high        <= SAFE_CODE;
+            trial       <= SAFE_CODE >> 1;
+            state       <= LEAVE;
+          end else if (SLEEP) begin
+            READY <= 1'b0;
+            state <= LEAVE;
+          end else begin
+            READY <= 1'b1;
+          end
+        end
+
+        LEAVE: begin
+          if (calibrating) begin
+            ACC    <= 1'b1;
+            WR     <= 1'b1;
+            CANSEL <= 1'b1;
+            WD     <= WEAK_WORD;
+            state  <= WRITE;
+          end else begin
+            ACC    <= 1'b0;
+            WR     <= 1'b0;
+            HOLD   <= 1'b1;
+            ISO    <= 1'b1;
+            PGH_EN <= 1'b0;
+            REG_EN <= 1'b1;
+            count  <= '0;
+            state  <= BIAS;
+          end
+        end
+
+        WRITE: begin
+          ACC    <= 1'b0;
+          WR     <= 1'b0;
+          CANSEL <= 1'b0;
+          HOLD   <= 1'b1;
+          ISO    <= 1'b1;
+          PGH_EN <= 1'b0;
+          REG_EN <= 1'b1;
+          count  <= '0;
+          state  <= BIAS;
+        end
+
+        // HOLD ENTRY
+        BIAS:
+          if (count == BIAS_WAIT - 8'd1) begin
+            PSW_EN <= 1'b0;
+            DIS_EN <= 1'b1;
+            count  <= '0;
+            state  <= DISCHARGE;
+          end
+
+        // CMP is ignored for the first cycles of the discharge, because the comparator
+        // is unbiased until DIS_EN rises and its output is not valid before it settles.
+        DISCHARGE:
+          if (count >= CMP_BLANK && cmp_sync) begin
+            DIS_EN <= 1'b0;
+            count  <= '0;
+            state  <= SETTLE;
+          end else if (count == DISCHARGE_LIMIT - 8'd1) begin
+            DIS_EN   <= 1'b0;
+            CAL_FAIL <= 1'b1;
+            count    <= '0;
+            if (calibrating) begin
+              aborted <= 1'b1;
+              PGH_EN  <= 1'b1;
+              state   <= VDDP_UP;
+            end else begin
+              state <= SETTLE;
+            end
+          end
+
+        SETTLE:
+          if (count == SETTLE_WAIT - 8'd1) begin
+            count <= '0;
+            if (calibrating) begin
+              state <= TRIAL;
+            end else begin
+              SLEEP_ACK <= 1'b1;
+              state     <= ASLEEP;
+            end
+          end
+
+        TRIAL:
+          if (count == TRIAL_WAIT - 8'd1) begin
+            PGH_EN <= 1'b1;
+            count  <= '0;
+            state  <= VDDP_UP;
+          end
+
+        // Nothing here may depend on the clock after SLEEP_ACK, since CLK may stop.
+        ASLEEP:
+          if (!SLEEP) begin
+            SLEEP_ACK <= 1'b0;
+            PGH_EN    <= 1'b1;
+            count     <= '0;
+            state     <= VDDP_UP;
+          end
+
+        // RESTORE
+        VDDP_UP:
+          if (count == VDDP_WAIT - 8'd1) begin
+            PSW_EN <= 1'b1;
+            REG_EN <= 1'b0;
+            count  <= '0;
+            state  <= VDDAR_UP;
+          end
+
+        VDDAR_UP:
+          if (count == VDDAR_WAIT - 8'd1) begin
+            HOLD  <= 1'b0;
+            ISO   <= 1'b0;
+            state <= RELEASE;
+          end
+
+        RELEASE:
+          if (calibrating && !aborted) begin
+            ACC    <= 1'b1;
+            CANSEL <= 1'b1;
+            state  <= READ;
+          end else begin
+            if (calibrating) begin
+              CODE        <= SAFE_CODE;
+              CAL_DONE    <= 1'b1;
+              SKEW_EN     <= 1'b0;
+              calibrating <= 1'b0;
+            end
+            READY <= 1'b1;
+            state <= IDLE;
+          end
+
+        // CANARY CHECK
+        // DOUT is taken at the edge that ends the read cycle.
+        READ: begin
+          ACC    <= 1'b0;
+          CANSEL <= 1'b0;
+          if (confirming || next_low == next_high && next_low == SAFE_CODE) begin
+            CODE        <= (confirming && pass) ? trial : SAFE_CODE;
+            CAL_FAIL    <= !(confirming && pass);
+            CAL_DONE    <= 1'b1;
+            SKEW_EN     <= 1'b0;
+            calibrating <= 1'b0;
+            READY       <= 1'b1;
+            state       <= IDLE;
+          end else begin
+            low    <= next_low;
+            high   <= next_high;
+            ACC    <= 1'b1;
+            WR     <= 1'b1;
+            CANSEL <= 1'b1;
+            WD     <= WEAK_WORD;
+            state  <= WRITE;
+            if (next_low == next_high) begin
+              confirming <= 1'b1;
+              trial      <= next_low + 5'd1;
+            end else begin
+              trial <= next_trial;
+            end
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

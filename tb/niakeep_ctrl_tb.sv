@@ -1,0 +1,311 @@
+// Self-checking testbench of the controller around a cycle model of the macro's analog side.
+`timescale 1ns / 1ps
+
+module niakeep_ctrl_tb;
+
+  logic        clk = 1'b0, clock_on = 1'b1;
+  logic        rst_n = 1'b0, cs = 1'b0, we = 1'b0, cal = 1'b0, sleep = 1'b0, cmp = 1'b0;
+  logic [3:0]  addr = '0;
+  logic [15:0] din = '0, dout = '0;
+
+  logic        acc, wr, cansel, hold, iso, pgh_en, psw_en, reg_en, dis_en, skew_en;
+  logic        ready, sleep_ack, cal_done, cal_fail;
+  logic [3:0]  ra;
+  logic [15:0] wd;
+  logic [4:0]  dc, code;
+
+  niakeep_ctrl dut (
+    .CLK(clk), .RST_N(rst_n), .CS(cs), .WE(we), .CAL(cal), .SLEEP(sleep), .CMP(cmp),
+    .ADDR(addr), .DIN(din), .DOUT(dout),
+    .ACC(acc), .WR(wr), .CANSEL(cansel), .RA(ra), .WD(wd), .HOLD(hold), .ISO(iso),
+    .PGH_EN(pgh_en), .PSW_EN(psw_en), .REG_EN(reg_en), .DIS_EN(dis_en), .SKEW_EN(skew_en),
+    .DC(dc), .CODE(code), .READY(ready), .SLEEP_ACK(sleep_ack), .CAL_DONE(cal_done), .CAL_FAIL(cal_fail)
+  );
+
+  wire [86:0] outputs = {acc, wr, cansel, ra, wd, hold, iso, pgh_en, psw_en, reg_en, dis_en, skew_en,
+                         dc, code, ready, sleep_ack, cal_done, cal_fail};
+
+  always #10 if (clock_on) clk = ~clk;
+
+  int failures = 0;
+  int reset_unknowns = 0;
+  int cycle = 0;
+  realtime last_rise = 0;
+
+  always @(posedge clk) begin
+    cycle++;
+    last_rise = $realtime;
+  end
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      $display("FAIL at cycle %0d: %s", cycle, what);
+    end
+  endtask
+
+  // ANALOG SIDE
+  int  cmp_delay = 12;             // CLK cycles from DIS_EN to the comparator trip
+  bit  cmp_dead = 1'b0;
+  int  canary_floor = 9;           // lowest code at which every canary keeps its weak value
+  int  canary_hole = -1;           // a code that fails although codes below it pass
+  int  array_floor = 4;            // lowest code at which the data array keeps its contents
+  int  discharge_cycles = 0;
+  logic [15:0] canary = '0;
+  logic [15:0] words [16];
+  logic [4:0]  hold_code;
+
+  always @(negedge clk) begin
+    if (!dis_en) begin
+      discharge_cycles <= 0;
+      cmp <= 1'b0;
+    end else begin
+      discharge_cycles <= discharge_cycles + 1;
+      if (!cmp_dead && discharge_cycles >= cmp_delay) cmp <= 1'b1;
+    end
+  end
+
+  // The canaries and the words are judged at the code that the regulator settles to.
+  always @(negedge dis_en) if (rst_n) begin
+    hold_code = dc;
+    if (hold_code < canary_floor || hold_code == canary_hole) canary = '0;
+    if (hold_code < array_floor)
+      foreach (words[i]) words[i] = ~words[i];
+  end
+
+  // Writes and reads take place while CLK is low, and DOUT keeps its value until the next read.
+  always @(negedge clk) if (acc && !hold) begin
+    if (wr) begin
+      if (cansel) canary = wd;
+      else        words[ra] = wd;
+    end else begin
+      dout = cansel ? canary : words[ra];
+    end
+  end
+
+  always @(posedge iso) dout = '0;
+
+  // OUTPUT TIMING
+  // Outputs change only at CLK rising, except for the asynchronous reset.
+  always @(outputs) if (rst_n && $realtime != last_rise)
+    check(1'b0, "output changed away from CLK rising");
+
+  // PIN SEQUENCES
+  `define WAIT_FOR(signal, limit, what) \
+    for (int count = 0; signal !== 1'b1 && count < limit; count++) @(posedge clk); \
+    #1 check(signal === 1'b1, {what, " never came"});
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  task automatic count_unknowns();
+    for (int i = 0; i < $bits(outputs); i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) reset_unknowns++;
+  endtask
+
+  task automatic write_word(input logic [3:0] word, input logic [15:0] data);
+    @(negedge clk);
+    cs = 1'b1; we = 1'b1; addr = word; din = data;
+    @(negedge clk);
+    cs = 1'b0; we = 1'b0;
+  endtask
+
+  task automatic read_word(input logic [3:0] word, input logic [15:0] data, input string what);
+    @(negedge clk);
+    cs = 1'b1; we = 1'b0; addr = word;
+    @(posedge clk);
+    #1 check(acc && !wr && !cansel && ra == word, {what, ": read request taken"});
+    @(negedge clk);
+    cs = 1'b0;
+    @(posedge clk);
+    check(dout === data, $sformatf("%s: word %0d reads %h, expected %h", what, word, dout, data));
+  endtask
+
+  // Runs one calibration and checks its code, its flags and the codes of its trials.
+  task automatic calibrate(input int expected_code, input bit expected_fail, input string expected_trials,
+                           input string what, input bit keep_cal = 1'b0);
+    string trials = "";
+    @(negedge clk) cal = 1'b1;
+    `WAIT_FOR(skew_en, 4, {what, ": calibration start"});
+    fork
+      begin
+        `WAIT_FOR(cal_done, 4000, {what, ": CAL_DONE"});
+      end
+      begin
+        forever begin
+          @(posedge dis_en);
+          trials = {trials, $sformatf(" %0d", dc)};
+          check(skew_en && !ready && hold && iso && !pgh_en && reg_en && !psw_en,
+                {what, ": trial hold state"});
+        end
+      end
+    join_any
+    disable fork;
+    if (!keep_cal) @(negedge clk) cal = 1'b0;
+    check(code == expected_code, $sformatf("%s: CODE %0d, expected %0d", what, code, expected_code));
+    check(cal_fail == expected_fail, $sformatf("%s: CAL_FAIL %0b", what, cal_fail));
+    check(trials == expected_trials, $sformatf("%s: trials%s, expected%s", what, trials, expected_trials));
+    cycles(2);
+    check(ready && !skew_en && psw_en && pgh_en && !hold && !iso && !reg_en && dc == code,
+          {what, ": active mode after calibration"});
+  endtask
+
+  // Measures the hold entry and restore against the cycle table of the sequencer.
+  int mark_reg, mark_dis, mark_settled, mark_ack, mark_pgh, mark_psw, mark_release, mark_ready;
+  always @(posedge reg_en)  mark_reg = cycle;
+  always @(posedge dis_en)  mark_dis = cycle;
+  always @(negedge dis_en)  mark_settled = cycle;
+  always @(posedge sleep_ack) mark_ack = cycle;
+  always @(posedge pgh_en)  mark_pgh = cycle;
+  always @(posedge psw_en)  mark_psw = cycle;
+  always @(negedge hold)    mark_release = cycle;
+  always @(posedge ready)   mark_ready = cycle;
+
+  // SEQUENCES
+  initial begin
+    cycles(2);
+    #1 count_unknowns();
+    check(code == 5'd31 && pgh_en && psw_en && !ready && !hold && !iso && !reg_en && !dis_en && !skew_en &&
+          !cal_done && !cal_fail && !sleep_ack && !acc, "reset state");
+
+    // RESET RELEASE
+    @(negedge clk) rst_n = 1'b1;
+    for (int i = 0; i < 4; i++) begin
+      @(posedge clk);
+      #1 count_unknowns();
+    end
+    check(ready, "READY within four cycles of reset release");
+
+    // ACCESS
+    write_word(4'd3, 16'hA5C3);
+    write_word(4'd12, 16'h0FF0);
+    read_word(4'd3, 16'hA5C3, "access");
+    read_word(4'd12, 16'h0FF0, "access");
+
+    // SLEEP BEFORE CALIBRATION
+    @(negedge clk) sleep = 1'b1;
+    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK");
+    check(hold_code == 5'd31 && !cal_fail, "sleep before calibration holds at code 31");
+    check(mark_dis - mark_reg == 5, $sformatf("regulator bias wait %0d cycles", mark_dis - mark_reg));
+    @(negedge clk) sleep = 1'b0;
+    `WAIT_FOR(ready, 100, "READY after wake");
+    check(mark_ack - mark_settled == 100, $sformatf("settle window %0d cycles", mark_ack - mark_settled));
+    check(mark_psw - mark_pgh == 20, $sformatf("VDDP wait %0d cycles", mark_psw - mark_pgh));
+    check(mark_release - mark_psw == 5, $sformatf("VDDAR wait %0d cycles", mark_release - mark_psw));
+    check(mark_ready - mark_release == 1, "READY one cycle after release");
+    read_word(4'd3, 16'hA5C3, "after sleep");
+
+    // CALIBRATION
+    calibrate(10, 1'b0, " 15 7 11 9 8 10", "search to 9", 1'b1);
+    check(mark_pgh - mark_settled == 250, $sformatf("settle and trial hold %0d cycles", mark_pgh - mark_settled));
+    cycles(20);
+    check(!skew_en && cal_done && ready, "CAL held high starts no second calibration");
+    @(negedge clk) cal = 1'b0;
+
+    canary_floor = 0;
+    calibrate(1, 1'b0, " 15 7 3 1 0 1", "every code passes");
+    canary_floor = 31;
+    calibrate(31, 1'b1, " 15 23 27 29 30", "only code 31 passes");
+    canary_floor = 30;
+    calibrate(31, 1'b0, " 15 23 27 29 30 31", "code 30 passes");
+    canary_floor = 9;
+    canary_hole = 10;
+    calibrate(31, 1'b1, " 15 7 11 9 8 10", "confirmation fails");
+    canary_hole = -1;
+
+    // DISCHARGE TIMEOUT IN CALIBRATION
+    cmp_dead = 1'b1;
+    calibrate(31, 1'b1, " 15", "discharge timeout");
+    check(mark_settled - mark_dis == 250, $sformatf("discharge timeout after %0d cycles", mark_settled - mark_dis));
+    cmp_dead = 1'b0;
+    calibrate(10, 1'b0, " 15 7 11 9 8 10", "calibration after a timeout");
+
+    // SLEEP WITH A STOPPED CLOCK
+    write_word(4'd7, 16'h3C3C);
+    write_word(4'd12, 16'h0FF0);
+    @(negedge clk) sleep = 1'b1;
+    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK");
+    check(hold_code == 5'd10 && dc == 5'd10 && hold && iso && !pgh_en && !psw_en && reg_en && !dis_en,
+          "sleep at the calibrated code");
+    check(dout == 16'h0000, "DOUT clamped in sleep");
+    @(negedge clk) clock_on = 1'b0;
+    #5000;
+    sleep = 1'b0;
+    #15 clock_on = 1'b1;
+    `WAIT_FOR(ready, 100, "READY after a stopped clock");
+    read_word(4'd7, 16'h3C3C, "after a stopped clock");
+    read_word(4'd12, 16'h0FF0, "after a stopped clock");
+
+    // FIRST READ AFTER WAKE
+    @(negedge clk) sleep = 1'b1;
+    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK");
+    @(negedge clk);
+    sleep = 1'b0;
+    cs = 1'b1; we = 1'b0; addr = 4'd7;
+    `WAIT_FOR(ready, 100, "READY");
+    @(posedge clk);
+    #1 check(acc && ra == 4'd7, "first read taken on the cycle after READY");
+    @(negedge clk) cs = 1'b0;
+    @(posedge clk);
+    check(dout === 16'h3C3C, "first read after wake");
+
+    // DISCHARGE TIMEOUT IN SLEEP
+    cmp_dead = 1'b1;
+    @(negedge clk) sleep = 1'b1;
+    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK after a timeout");
+    check(cal_fail && code == 5'd10, "timeout in sleep raises CAL_FAIL and keeps CODE");
+    @(negedge clk) sleep = 1'b0;
+    `WAIT_FOR(ready, 100, "READY");
+    cmp_dead = 1'b0;
+
+    // SLEEP DURING CALIBRATION
+    @(negedge clk) cal = 1'b1;
+    cycles(400);
+    @(negedge clk) sleep = 1'b1;
+    while (!cal_done) begin
+      @(posedge clk);
+      #1 check(!sleep_ack, "SLEEP_ACK during calibration");
+    end
+    check(code == 5'd10 && !cal_fail, "calibration finished under SLEEP");
+    @(negedge clk) cal = 1'b0;
+    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK after calibration");
+
+    // CALIBRATION REQUESTED IN SLEEP
+    @(negedge clk) cal = 1'b1;
+    cycles(50);
+    check(sleep_ack && !skew_en && cal_done, "CAL waits for wake");
+    @(negedge clk) sleep = 1'b0;
+    `WAIT_FOR(skew_en, 200, "calibration after wake");
+    check(!cal_done, "CAL_DONE cleared when calibration starts");
+    `WAIT_FOR(cal_done, 4000, "CAL_DONE after wake");
+    check(code == 5'd10 && !cal_fail, "calibration after wake");
+    @(negedge clk) cal = 1'b0;
+
+    // RESET DURING A HOLD
+    @(negedge clk) sleep = 1'b1;
+    `WAIT_FOR(dis_en, 100, "DIS_EN");
+    #3 rst_n = 1'b0;
+    #1 count_unknowns();
+    check(code == 5'd31 && pgh_en && psw_en && !hold && !iso && !reg_en && !dis_en && !ready && !sleep_ack,
+          "reset during a hold");
+    sleep = 1'b0;
+    cycles(2);
+    @(negedge clk) rst_n = 1'b1;
+    cycles(4);
+    check(ready, "READY after the second reset");
+
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  end
+
+  initial begin
+    #20ms;
+    $display("FAIL: testbench did not finish");
+    $display("failures = %0d", failures + 1);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  end
+
+endmodule

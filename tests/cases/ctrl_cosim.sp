@@ -1,0 +1,211 @@
+Controller co-simulation with bench stimuli
+
+.include ../../cells/controller.spice
+
+* SUPPLIES
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* CLOCK, RESET AND CALIBRATION REQUEST
+* The inputs change on the falling edge, half a cycle away from the edge that samples them.
+Vclk clk_src 0 PULSE(0 {vdd} 10n 200p 200p 9.8n 20n)
+Rclk clk_src CLK 500
+Vrst rst_src 0 PWL(0 0 80n 0 80.2n {vdd})
+Rrst rst_src RST_N 500
+Vcal cal_src 0 PWL(0 0 300n 0 300.2n {vdd} 2u {vdd} 2.0002u 0 45u 0 45.0002u {vdd})
+Rcal cal_src CAL 500
+
+* IDLE PINS
+Rcs CS VSS 500
+Rwe WE VSS 500
+Rsleep SLEEP VSS 500
+Raddr0 ADDR0 VSS 500
+Raddr1 ADDR1 VSS 500
+Raddr2 ADDR2 VSS 500
+Raddr3 ADDR3 VSS 500
+Rdin0 DIN0 VSS 500
+Rdin1 DIN1 VSS 500
+Rdin2 DIN2 VSS 500
+Rdin3 DIN3 VSS 500
+Rdin4 DIN4 VSS 500
+Rdin5 DIN5 VSS 500
+Rdin6 DIN6 VSS 500
+Rdin7 DIN7 VSS 500
+Rdin8 DIN8 VSS 500
+Rdin9 DIN9 VSS 500
+Rdin10 DIN10 VSS 500
+Rdin11 DIN11 VSS 500
+Rdin12 DIN12 VSS 500
+Rdin13 DIN13 VSS 500
+Rdin14 DIN14 VSS 500
+Rdin15 DIN15 VSS 500
+
+* COMPARATOR STAND-IN
+* CMP rises about 0.25 us after DIS_EN. It stays low from 44 us on, so the second calibration times out.
+Rdelay DIS_EN dis_delayed 100k
+Cdelay dis_delayed VSS 1p
+Venable cmp_enable 0 PWL(0 1 44u 1 44.1u 0)
+Bcmp cmp_src 0 V = v(cmp_enable) * (v(dis_delayed) > 0.9 * {vdd} ? {vdd} : 0)
+Rcmp cmp_src CMP 500
+
+* CANARY ROW STAND-IN
+* Every canary reads back its weak value at codes 9 and above.
+Bdc dc_value 0 V = (v(DC0) > {vdd/2}) + 2 * (v(DC1) > {vdd/2}) + 4 * (v(DC2) > {vdd/2}) + 8 * (v(DC3) > {vdd/2}) + 16 * (v(DC4) > {vdd/2})
+Bdout dout_src 0 V = v(dc_value) > 8.5 ? {vdd} : 0
+Rdout0 dout_src DOUT0 500
+Rdout1 dout_src DOUT1 500
+Rdout2 dout_src DOUT2 500
+Rdout3 dout_src DOUT3 500
+Rdout4 dout_src DOUT4 500
+Rdout5 dout_src DOUT5 500
+Rdout6 dout_src DOUT6 500
+Rdout7 dout_src DOUT7 500
+Rdout8 dout_src DOUT8 500
+Rdout9 dout_src DOUT9 500
+Rdout10 dout_src DOUT10 500
+Rdout11 dout_src DOUT11 500
+Rdout12 dout_src DOUT12 500
+Rdout13 dout_src DOUT13 500
+Rdout14 dout_src DOUT14 500
+Rdout15 dout_src DOUT15 500
+
+* CONTROLLER
+Xctrl CLK RST_N CS WE CAL SLEEP CMP ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9
++ DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11
++ DOUT12 DOUT13 DOUT14 DOUT15 ACC WR CANSEL RA0 RA1 RA2 RA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11
++ WD12 WD13 WD14 WD15 HOLD ISO PGH_EN PSW_EN REG_EN DIS_EN SKEW_EN DC0 DC1 DC2 DC3 DC4 CODE0 CODE1 CODE2 CODE3
++ CODE4 READY SLEEP_ACK CAL_DONE CAL_FAIL VDD VSS controller
+
+* CODE PINS AS A NUMBER
+Bcode code_value 0 V = (v(CODE0) > {vdd/2}) + 2 * (v(CODE1) > {vdd/2}) + 4 * (v(CODE2) > {vdd/2}) + 8 * (v(CODE3) > {vdd/2}) + 16 * (v(CODE4) > {vdd/2})
+
+.control
+set num_threads=1
+save VDD code_value dc_value READY CAL_DONE CAL_FAIL DIS_EN PGH_EN PSW_EN SKEW_EN HOLD
+tran 10n 52u
+
+let passed = 0
+let failed = 0
+let vhigh = 0.8 * v(VDD)[0]
+let vlow = 0.2 * v(VDD)[0]
+let vmid = 0.5 * v(VDD)[0]
+
+* RESET
+let reset_code = -1
+let reset_ready = -1
+let reset_pgh = -1
+meas tran reset_code find v(code_value) at=60n
+meas tran reset_ready find v(READY) at=200n
+meas tran reset_pgh find v(PGH_EN) at=60n
+echo "reset_code = $&reset_code"
+if reset_code > 30.5 & reset_code < 31.5
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+echo "reset_ready_v = $&reset_ready"
+if reset_ready > vhigh
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+echo "reset_pgh_v = $&reset_pgh"
+if reset_pgh > vhigh
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+
+* SEARCH ORDER
+* Codes 15, 7, 11, 9 and 8 bisect to 9, and code 10 confirms it.
+let expected = vector(7)
+let expected[0] = 15
+let expected[1] = 7
+let expected[2] = 11
+let expected[3] = 9
+let expected[4] = 8
+let expected[5] = 10
+let expected[6] = 15
+let trial = 0
+while trial < 7
+  let trial_code = -1
+  let rise = trial + 1
+  meas tran trial_code find v(dc_value) when v(DIS_EN)=$&vmid rise=$&rise
+  echo "trial_$&trial = $&trial_code"
+  if trial_code > expected[trial] - 0.5 & trial_code < expected[trial] + 0.5
+    let passed = passed + 1
+  else
+    let failed = failed + 1
+  end
+  let trial = trial + 1
+end
+
+* FIRST CALIBRATION
+let done_first = -1
+meas tran done_first when v(CAL_DONE)=$&vmid rise=1
+let check_time = done_first + 100n
+let first_code = -1
+let first_fail = -1
+let first_ready = -1
+meas tran first_code find v(code_value) at=$&check_time
+meas tran first_fail find v(CAL_FAIL) at=$&check_time
+meas tran first_ready find v(READY) at=$&check_time
+let done_first_us = done_first * 1e6
+echo "first_done_us = $&done_first_us"
+echo "first_code = $&first_code"
+if done_first > 0 & first_code > 9.5 & first_code < 10.5
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+if done_first > 0 & first_fail < vlow & first_fail > -0.5
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+if first_ready > vhigh
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+
+* DISCHARGE TIMEOUT
+let timeout_width = -1
+meas tran timeout_width trig v(DIS_EN) val=$&vmid rise=7 targ v(DIS_EN) val=$&vmid fall=7
+let timeout_us = timeout_width * 1e6
+echo "timeout_us = $&timeout_us"
+if timeout_width > 4.98u & timeout_width < 5.02u
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+let done_second = -1
+meas tran done_second when v(CAL_DONE)=$&vmid rise=2
+let check_time = done_second + 100n
+let second_code = -1
+let second_fail = -1
+let second_psw = -1
+meas tran second_code find v(code_value) at=$&check_time
+meas tran second_fail find v(CAL_FAIL) at=$&check_time
+meas tran second_psw find v(PSW_EN) at=$&check_time
+echo "second_code = $&second_code"
+if done_second > 0 & second_code > 30.5 & second_code < 31.5
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+if done_second > 0 & second_fail > vhigh
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+if done_second > 0 & second_psw > vhigh
+  let passed = passed + 1
+else
+  let failed = failed + 1
+end
+
+echo "$&passed passed, $&failed failed"
+.endc
+
+.end
