@@ -5,33 +5,20 @@ CONFIG := signoff/niakeep.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
 
-DRIVER_MODES := rw macro search retention wake sleep
-DRIVERS := $(foreach mode,$(DRIVER_MODES),build/bench/driver_$(mode).so)
+.PHONY: all rtl vectors macro ci signoff pending test clean
 
-.PHONY: all rtl drivers macro ci signoff pending test clean
-
-all: rtl drivers build/cells/niakeep_reduced.spice
+all: rtl vectors build/cells/niakeep_reduced.spice
 
 -include rtl.mk
 
-# BENCH DRIVERS
-# The pin driver runs under Verilator, because Icarus can serve only one co-simulation in a run and the
-# controller takes it. ngspice's vlnggen script builds one shared library per testbench mode.
-DRIVER_SOURCES := benches/driver_ports.v benches/niakeep_driver.sv
-driver_index_rw := 0
-driver_index_macro := 1
-driver_index_search := 2
-driver_index_retention := 3
-driver_index_wake := 4
-driver_index_sleep := 5
+# PIN SCHEDULES
+VECTORS := $(foreach mode,rw macro search retention wake sleep,build/bench/$(mode).vec)
 
-drivers: $(DRIVERS)
+vectors: $(VECTORS)
 
-build/bench/driver_%.so: $(DRIVER_SOURCES)
-	@rm -rf build/bench/$* && mkdir -p build/bench/$*
-	cd build/bench/$* && ngspice vlnggen -- --timing -Wno-fatal -GMODE=$(driver_index_$*) \
-	  $(addprefix $(CURDIR)/,$(DRIVER_SOURCES)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
-	cp build/bench/$*/driver_ports.so $@
+$(VECTORS) &: benches/stimulus.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/stimulus.py build/bench
 
 # REDUCED TOP LEVEL
 # The search, wake and hold testbenches take the top level with the array reduced to its canary row, word 0 and

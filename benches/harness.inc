@@ -15,19 +15,20 @@ Vbench BENCH 0 {vdd}
 Vclk clk_source 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 Rclk clk_source CLK 50
 
-* PIN DRIVER
-abridge_clk [CLK DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 READY SLEEP_ACK CAL_DONE]
-+ [d_clk d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout8 d_dout9 d_dout10 d_dout11 d_dout12 d_dout13 d_dout14 d_dout15 d_ready d_sleep_ack d_cal_done] pin_in
-.model pin_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
-* Buses enter the co-simulation most significant bit first, in the order of the module's ports.
-adriver [d_clk d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7
-+ d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_ready d_sleep_ack d_cal_done]
-+ [d_rst_n d_cs d_we d_cal d_sleep d_addr3 d_addr2 d_addr1 d_addr0 d_din15 d_din14 d_din13 d_din12 d_din11
-+ d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0 d_bits8 d_bits7 d_bits6 d_bits5 d_bits4 d_bits3 d_bits2 d_bits1 d_bits0 d_first_read d_done] driver_model
-abridge_pins [d_rst_n d_cs d_we d_cal d_sleep d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1 d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11 d_din12 d_din13 d_din14 d_din15]
-+ [p_rst_n p_cs p_we p_cal p_sleep p_addr0 p_addr1 p_addr2 p_addr3 p_din0 p_din1 p_din2 p_din3 p_din4 p_din5 p_din6 p_din7 p_din8 p_din9 p_din10 p_din11 p_din12 p_din13 p_din14 p_din15] pin_out
-abridge_result [d_bits0 d_bits1 d_bits2 d_bits3 d_bits4 d_bits5 d_bits6 d_bits7 d_bits8 d_first_read d_done]
-+ [bits0 bits1 bits2 bits3 bits4 bits5 bits6 bits7 bits8 first_read done] pin_out
+* PIN SCHEDULE
+* Each testbench names its vector file in the model stimulus. The strobe and expect columns mark the read
+* checks and carry no signal into the macro.
+astimulus [d_rst_n d_cs d_we d_cal d_sleep d_addr3 d_addr2 d_addr1 d_addr0 d_din15 d_din14 d_din13 d_din12 d_din11
++ d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0 d_strobe d_expect15 d_expect14
++ d_expect13 d_expect12 d_expect11 d_expect10 d_expect9 d_expect8 d_expect7 d_expect6 d_expect5 d_expect4 d_expect3 d_expect2 d_expect1 d_expect0] stimulus
+abridge_pins [d_rst_n d_cs d_we d_cal d_sleep d_addr3 d_addr2 d_addr1 d_addr0 d_din15 d_din14 d_din13 d_din12 d_din11
++ d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0]
++ [p_rst_n p_cs p_we p_cal p_sleep p_addr3 p_addr2 p_addr1 p_addr0 p_din15 p_din14 p_din13 p_din12 p_din11
++ p_din10 p_din9 p_din8 p_din7 p_din6 p_din5 p_din4 p_din3 p_din2 p_din1 p_din0] pin_out
+abridge_checks [d_strobe d_expect15 d_expect14 d_expect13 d_expect12 d_expect11 d_expect10 d_expect9 d_expect8 d_expect7 d_expect6 d_expect5 d_expect4 d_expect3
++ d_expect2 d_expect1 d_expect0]
++ [strobe expect15 expect14 expect13 expect12 expect11 expect10 expect9 expect8 expect7 expect6 expect5 expect4 expect3
++ expect2 expect1 expect0] pin_out
 .model pin_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p)
 
 * Pins are driven by kit buffers through 50 ohm.

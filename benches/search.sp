@@ -1,11 +1,12 @@
 Niakeep canary search on the reduced array, then sleep at the calibrated code
 .include ../build/cells/niakeep_reduced.spice
 .include harness.inc
-.model driver_model d_cosim simulation="$ROOT/build/bench/driver_search.so" delay=100p irreversible=2
-.tran 10n 100u
+.model stimulus d_source(input_file="$ROOT/build/bench/search.vec")
+.tran 10n 72u
 .control
 set num_threads=1
-save v(done) v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
+set xtrtol=7
+save v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
 run
 
 * CALIBRATED CODE

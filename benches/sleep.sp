@@ -1,10 +1,11 @@
 Niakeep sleep current: full array held at the reset code, loop idle
 .include ../cells/niakeep.spice
 .include harness.inc
-.model driver_model d_cosim simulation="$ROOT/build/bench/driver_sleep.so" delay=100p irreversible=2
-.tran 10n 14u
+.model stimulus d_source(input_file="$ROOT/build/bench/sleep.vec")
+.tran 10n 13u
 .control
 set num_threads=1
+set xtrtol=7
 save v(sleep_ack) v(xdut.vddar) i(vvdd) i(vvref)
 run
 

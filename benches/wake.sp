@@ -1,17 +1,28 @@
 Niakeep wake-up: short sleep at the reset code, wake, first read of word 0
 .include ../build/cells/niakeep_reduced.spice
 .include harness.inc
-.model driver_model d_cosim simulation="$ROOT/build/bench/driver_wake.so" delay=100p irreversible=2
-.tran 10n 20u
+.model stimulus d_source(input_file="$ROOT/build/bench/wake.vec")
+.tran 10n 10u
 .control
 set num_threads=1
-save v(done) v(first_read) v(sleep) v(xdut.vddar)
+set xtrtol=7
+save v(sleep) v(clk) v(xdut.vddar) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
 run
 
 * SLEEP EXIT TO FIRST VALID READ
+* The first read after wake is valid at the clock edge after word 0 reaches DOUT. A wrong bit there makes the
+* figure fail by far.
 meas tran exit_at when v(sleep)=0.9 fall=1
-meas tran valid_at when v(first_read)=0.9 rise=1
-let wake_us = (valid_at - exit_at) * 1e6
+meas tran data_at when v(dout1)=0.9 rise=1 td=$&exit_at
+meas tran valid_at when v(clk)=0.9 rise=1 td=$&data_at
+let wrong = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran level find v(dout$bit) at=$&valid_at
+  meas tran expected find v(expect$bit) at=$&valid_at
+  let wrong = wrong + ((level gt 0.8) ne (expected gt 0.8))
+end
+let wake_us = (valid_at - exit_at) * 1e6 + wrong * 1e6
 echo wake_us = $&wake_us
+echo wrong_bits = $&wrong
 .endc
 .end

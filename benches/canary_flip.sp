@@ -1,0 +1,105 @@
+* canary_flip: time for a canary held 20 mV below its static failure voltage to flip
+
+.include ../cells/canary_cell.spice
+.include ../cells/skew_bias.spice
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+xrbias vref nbias 0 sky130_fd_pr__res_xhigh_po_0p35 l=1000
+xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SKEW SELECT
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+bskew0 skew0_src 0 v = {vdd} * v(sel0)
+bskew1 skew1_src 0 v = {vdd} * v(sel1)
+rskew_en vdd skew_en 10k
+rskew0 skew0_src skew0 10k
+rskew1 skew1_src skew1 10k
+xskew nbias skew_en skew0 skew1 ska skb skc vdd 0 skew_bias
+
+* WRITE Q=1, THEN LOWER VDDAR
+vddar vddar 0 pwl(0 0.95 0.5u 0.95 65.5m 0.3)
+vword word_src 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
+rword word_src wl 1k
+vforce force 0 pwl(0 1 0.3u 1 0.31u 0)
+bbl bl_src 0 v = v(vddar)
+bblb blb_src 0 v = v(vddar) * (1 - v(force))
+rbl bl_src bl 1k
+rblb blb_src blb 1k
+
+* CANARY
+xcanary bl blb wl vddar 0 ska skb skc canary_cell
+bflag 0 canary_lost i = u(v(xcanary.qb) - v(xcanary.q))
+rflag canary_lost 0 1
+
+.control
+* Sparse 1.3 replaces KLU, which stalls on the slow ramp.
+option noinit method=gear sparse
+save vddar canary_lost
+let static_fail = 0 * vector(4)
+let flip = 0 * vector(4)
+foreach skew 0 1 2 3
+  alter vsel0 dc=0
+  alter vsel1 dc=0
+  if $skew = 1
+    alter vsel0 dc=1
+  end
+  if $skew = 2
+    alter vsel1 dc=1
+  end
+  if $skew = 3
+    alter vsel0 dc=1
+    alter vsel1 dc=1
+  end
+
+  * static failure, slow ramp
+  alter @vddar[pwl] = [ 0 0.95 0.5u 0.95 65.5m 0.3 ]
+  delete all
+  stop when v(canary_lost) > 0.5
+  tran 0.2m 65.5m
+  let last = length(time) - 1
+  if last > 0
+    if canary_lost[last] > 0.5
+      let static_fail[$skew] = (vddar[last] + vddar[last - 1]) / 2
+    end
+  end
+
+  * hold 20 mV below it
+  * A canary that never failed in the ramp is held at 0.28 V and is expected
+  * not to flip, which reports the 10 us sentinel.
+  let hold = static_fail[$skew] - 0.02
+  if hold < 0.28
+    let hold = 0.28
+  end
+  alter @vddar[pwl] = [ 0 0.95 0.5u 0.95 0.6u $&hold 10.6u $&hold ]
+  delete all
+  stop when v(canary_lost) > 0.5
+  tran 10n 10.6u
+  let last = length(time) - 1
+  if canary_lost[last] > 0.5
+    let flip[$skew] = time[last] - 0.6u
+  else
+    let flip[$skew] = 10u
+  end
+end
+
+* FIGURES
+let flip_us = 1e6 * vecmax(flip)
+let flip_1u_us = 1e6 * flip[0]
+let flip_3u_us = 1e6 * flip[1]
+let flip_5u_us = 1e6 * flip[2]
+let flip_7u_us = 1e6 * flip[3]
+let static_1u_mv = 1000 * static_fail[0]
+let static_7u_mv = 1000 * static_fail[3]
+echo "static_1u_mv = $&static_1u_mv"
+echo "static_7u_mv = $&static_7u_mv"
+echo "flip_1u_us = $&flip_1u_us"
+echo "flip_3u_us = $&flip_3u_us"
+echo "flip_5u_us = $&flip_5u_us"
+echo "flip_7u_us = $&flip_7u_us"
+echo "flip_us = $&flip_us"
+.endc
+
+.end

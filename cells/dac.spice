@@ -1,0 +1,217 @@
+.subckt dac VREF D0 D1 D2 D3 D4 VDAC VDD VSS
+
+* STRING
+* 60 units of 20 mV. w = 1.41 um keeps each unit near 0.83 % sigma, so the worst tap stays inside 2 mV at 3 sigma.
+xunit1 tap1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit2 tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit3 tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit4 tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit5 tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit6 tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit7 tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit8 tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit9 tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit10 tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit11 tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit12 tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit13 tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit14 tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit15 tap15 tap14 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit16 tap16 tap15 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit17 tap17 tap16 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit18 tap18 tap17 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit19 tap19 tap18 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit20 tap20 tap19 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit21 tap21 tap20 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit22 tap22 tap21 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit23 tap23 tap22 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit24 tap24 tap23 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit25 tap25 tap24 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit26 tap26 tap25 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit27 tap27 tap26 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit28 tap28 tap27 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit29 tap29 tap28 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit30 tap30 tap29 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit31 tap31 tap30 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit32 tap32 tap31 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit33 tap33 tap32 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit34 tap34 tap33 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit35 tap35 tap34 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit36 tap36 tap35 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit37 tap37 tap36 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit38 tap38 tap37 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit39 tap39 tap38 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit40 tap40 tap39 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit41 tap41 tap40 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit42 tap42 tap41 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit43 tap43 tap42 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit44 tap44 tap43 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit45 tap45 tap44 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit46 tap46 tap45 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit47 tap47 tap46 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit48 tap48 tap47 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit49 tap49 tap48 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit50 tap50 tap49 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit51 tap51 tap50 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit52 tap52 tap51 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit53 tap53 tap52 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit54 tap54 tap53 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit55 tap55 tap54 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit56 tap56 tap55 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit57 tap57 tap56 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit58 tap58 tap57 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit59 tap59 tap58 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+xunit60 VREF tap59 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+
+* CODE BUFFERS
+xbn0 d0b D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverters, the tree gates are the only load
+xbp0 d0b D0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtn0 d0 d0b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp0 d0 d0b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn1 d1b D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp1 d1b D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtn1 d1 d1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp1 d1 d1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn2 d2b D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp2 d2b D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtn2 d2 d2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp2 d2 d2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn3 d3b D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp3 d3b D3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtn3 d3 d3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp3 d3 d3b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn4 d4b D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp4 d4b D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtn4 d4 d4b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp4 d4 d4b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* SELECTION TREE
+xs0_0an tap15 d0b m1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gates keep the tree junction load, and so the settling time, small
+xs0_0ap tap15 d0 m1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_0bn tap16 d0 m1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_0bp tap16 d0b m1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_1an tap17 d0b m1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_1ap tap17 d0 m1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_1bn tap18 d0 m1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_1bp tap18 d0b m1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_2an tap19 d0b m1_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_2ap tap19 d0 m1_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_2bn tap20 d0 m1_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_2bp tap20 d0b m1_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_3an tap21 d0b m1_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_3ap tap21 d0 m1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_3bn tap22 d0 m1_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_3bp tap22 d0b m1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_4an tap23 d0b m1_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_4ap tap23 d0 m1_4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_4bn tap24 d0 m1_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_4bp tap24 d0b m1_4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_5an tap25 d0b m1_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_5ap tap25 d0 m1_5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_5bn tap26 d0 m1_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_5bp tap26 d0b m1_5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_6an tap27 d0b m1_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_6ap tap27 d0 m1_6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_6bn tap28 d0 m1_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_6bp tap28 d0b m1_6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_7an tap29 d0b m1_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_7ap tap29 d0 m1_7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_7bn tap30 d0 m1_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_7bp tap30 d0b m1_7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_8an tap31 d0b m1_8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_8ap tap31 d0 m1_8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_8bn tap32 d0 m1_8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_8bp tap32 d0b m1_8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_9an tap33 d0b m1_9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_9ap tap33 d0 m1_9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_9bn tap34 d0 m1_9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_9bp tap34 d0b m1_9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_10an tap35 d0b m1_10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_10ap tap35 d0 m1_10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_10bn tap36 d0 m1_10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_10bp tap36 d0b m1_10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_11an tap37 d0b m1_11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_11ap tap37 d0 m1_11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_11bn tap38 d0 m1_11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_11bp tap38 d0b m1_11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_12an tap39 d0b m1_12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_12ap tap39 d0 m1_12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_12bn tap40 d0 m1_12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_12bp tap40 d0b m1_12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_13an tap41 d0b m1_13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_13ap tap41 d0 m1_13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_13bn tap42 d0 m1_13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_13bp tap42 d0b m1_13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_14an tap43 d0b m1_14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_14ap tap43 d0 m1_14 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_14bn tap44 d0 m1_14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_14bp tap44 d0b m1_14 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_15an tap45 d0b m1_15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_15ap tap45 d0 m1_15 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_15bn tap46 d0 m1_15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0_15bp tap46 d0b m1_15 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xs1_0an m1_0 d1b m2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_0ap m1_0 d1 m2_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_0bn m1_1 d1 m2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_0bp m1_1 d1b m2_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_1an m1_2 d1b m2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_1ap m1_2 d1 m2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_1bn m1_3 d1 m2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_1bp m1_3 d1b m2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_2an m1_4 d1b m2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_2ap m1_4 d1 m2_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_2bn m1_5 d1 m2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_2bp m1_5 d1b m2_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_3an m1_6 d1b m2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_3ap m1_6 d1 m2_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_3bn m1_7 d1 m2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_3bp m1_7 d1b m2_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_4an m1_8 d1b m2_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_4ap m1_8 d1 m2_4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_4bn m1_9 d1 m2_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_4bp m1_9 d1b m2_4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_5an m1_10 d1b m2_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_5ap m1_10 d1 m2_5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_5bn m1_11 d1 m2_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_5bp m1_11 d1b m2_5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_6an m1_12 d1b m2_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_6ap m1_12 d1 m2_6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_6bn m1_13 d1 m2_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_6bp m1_13 d1b m2_6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_7an m1_14 d1b m2_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_7ap m1_14 d1 m2_7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_7bn m1_15 d1 m2_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_7bp m1_15 d1b m2_7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xs2_0an m2_0 d2b m3_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_0ap m2_0 d2 m3_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_0bn m2_1 d2 m3_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_0bp m2_1 d2b m3_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_1an m2_2 d2b m3_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_1ap m2_2 d2 m3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_1bn m2_3 d2 m3_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_1bp m2_3 d2b m3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_2an m2_4 d2b m3_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_2ap m2_4 d2 m3_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_2bn m2_5 d2 m3_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_2bp m2_5 d2b m3_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_3an m2_6 d2b m3_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_3ap m2_6 d2 m3_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_3bn m2_7 d2 m3_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_3bp m2_7 d2b m3_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xs3_0an m3_0 d3b m4_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3_0ap m3_0 d3 m4_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3_0bn m3_1 d3 m4_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3_0bp m3_1 d3b m4_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3_1an m3_2 d3b m4_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3_1ap m3_2 d3 m4_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3_1bn m3_3 d3 m4_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3_1bp m3_3 d3b m4_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xs4_0an m4_0 d4b VDAC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4_0ap m4_0 d4 VDAC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4_0bn m4_1 d4 VDAC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4_0bp m4_1 d4b VDAC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dac
