@@ -19,6 +19,30 @@ design now.
   capped the time step, and buffers on every input added load. The testbenches use a 10 ns step, and the inputs
   enter through the ADC bridges alone.
 
+## Array and canary row
+
+- **A pull-up of L = 0.5 um or more left the 6T cell without two stable states at 0.6 V.** pfet_01v8 has a
+  threshold near 1 V at that length. The pull-up is short again.
+- **The worst-cell retention voltage at fs_hot was 424 mV** (margin -31 mV), because an L = 0.15 um pull-up
+  leaked against the slow NMOS. The pull-up is 0.42/0.25 um.
+- **A DC sweep of VDDAR gave wrong retention voltages.** Newton put latches into the wrong state after the write
+  steps and after other cells flipped, and gmin stepping scrambled cells. The drv testbench lowers VDDAR in a slow
+  transient ramp (4 s for the array, within 2 mV of a 40 s ramp) and stops at the first lost cell.
+- **Trapezoidal ringing after long ramp steps knocked idle cells to metastable points** when the canaries flipped,
+  which read as a false 546 mV retention voltage at ff_hot. The ramps use Gear integration, and the skew bias is
+  off while the array is ramped.
+- **The temperature loop of the drv testbench never changed the temperature**, because its loop variable `temp`
+  is also an ngspice option. The variable is `tc`.
+- **A canary at one leaker unit took more than 10 us to flip**, because QB rose through a weak 0.84/0.3 um
+  pull-up. The QB-side pull-up is short, the QB-side pass gate and pull-down are stronger, and the leaker unit is
+  0.5/4 um.
+- **The highest first canary failure reached 0.92 V** (sf at 0 C), above the 0.86 V range. The Q-side pull-up was
+  tuned down.
+- **The sense amplifier kicked back onto the bit lines** because its tail fired on SAE before the always-on
+  isolation gate rose. The tail is driven from the isolation gate.
+- **KLU stalled the static testbenches** (over 5 min on a drv deck that Sparse runs in 6 s). The drv, canary flip
+  and column hold decks select Sparse in their control section.
+
 ## Retention loop
 
 - **A bias mirror gave half its intended current.** A W = 2 um device against a W = 1 um unit is not twice the
@@ -29,8 +53,31 @@ design now.
   diode and the second stage has four units.
 - **Cc returned to the first-stage mirror diode oscillated at about 800 kHz.** The Miller current reaches the
   first-stage output through a pole at gm(diode)/Cc, which sat at the unity-gain frequency gm(input)/Cc, so the
-  phase lead was about 20 deg. See the regulator section of the datasheet for the compensation now in place.
+  phase lead was about 20 deg. The inherited path (first stage, NMOS gain device, PMOS diode, header) had no Cc
+  placement that was both stable and fast. A symmetrical OTA now drives the header gate directly, so the header
+  is the second stage, and Cc (2 pF) with Rz (about 600 kohm) runs from VDDAR to the header gate. That wraps the
+  header's own inversion, so the Miller loop is negative.
 - **DC solves of the closed loop fell back to gmin stepping** and the res_xhigh_po model printed range errors in
   direct Newton. The accuracy testbench steps the code in a transient instead.
 - **The loop-gain bench read L = -173 at DC** with the H/(1 - H) method, because of finite CMRR. The loop gain is
   taken by cancelling the header gm instead.
+- **The comparator never tripped at ff_hot**, because its pair output stayed below the tail (about 0.6 V at
+  code 0). It is a symmetrical comparator now, with a rail-to-rail output.
+- **The comparator tripped 60 to 100 mV above VDAC with a delay of 40 to 50 ns.** A 4:1 width ratio did not give
+  the intended offset, and the SENSE diode started from 0 V. A 2:1 ratio, standing diode currents and a 2 uA tail
+  fixed both.
+- **The discharge started about 1.5 us late.** Switching a large current-source gate onto the bias line kicked it
+  to VDD. The discharge sources are switched at short length.
+- **At hold entry Cc lifted the header gate to 2.1 V, and at release the gate stepped by 70 mV.** The replica now
+  holds both the header gate and the Cc side of Rz while DIS_EN is high.
+- **The error amplifier starved after the comparator tripped**, because the falling VDDAR dragged the tail
+  through the gate-to-well capacitance of the input pair. The pair's n-well is on VDD.
+- **The header-gm loop break read a phase margin of -58 deg** for a loop that was stable in transient, since the
+  path through the amplifier and Cc is a positive loop once the header gm is cancelled. The loop is broken at the
+  amplifier's feedback input gm.
+- **The amplifier offset was about 11 mV sigma**, shared by the pair and both mirrors. Each is 32 to 64 um2 now.
+- **The hold settle error was 18 to 74 mV** with VDDAR at 8.8 pF. The decap is two units.
+- **With a 200 to 300 nA tail the header gate wound up and the hold undershoot reached 11 to 23 mV**, while at
+  100 nA fs_hot settled too slowly. The tail is 160 nA, which is a compromise.
+- **The hold testbench took 330 to 600 s** with clocked kit flops and then a transmission-line delay. It uses an
+  RC delay and a kit latch for the controller's synchroniser delay.
