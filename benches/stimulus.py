@@ -11,7 +11,7 @@ from pathlib import Path
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 10.0
 CHANGE_NS = 11.0          # after the falling edge at 10 ns + 10 ns into the cycle
-STROBE_LEAD_NS = 1.5      # strobe rises this long before the edge that ends a read
+STROBE_LEAD_NS = 1.5      # strobe rises this long before the edge that ends a read, 1 ns after the expected word
 
 CALIBRATION_CYCLES = 2900  # six trials with discharges of up to about 200 cycles each
 ENTRY_CYCLES = 360         # hold entry: bias wait, discharge of up to about 250 cycles, settle window
@@ -76,7 +76,7 @@ class Schedule:
         for edge, expected in self.checks:
             rise = FIRST_EDGE_NS + PERIOD_NS * edge - STROBE_LEAD_NS
             bits = [(expected >> bit) & 1 for bit in range(15, -1, -1)]
-            strobes += [(rise, [1] + bits), (rise + 1.0, [0] + bits)]
+            strobes += [(rise - 1.0, [0] + bits), (rise, [1] + bits), (rise + 1.0, [0] + bits)]
         merged, pins, check = [], self.events[0][1], [0] * len(CHECKS)
         timeline = sorted([(time, 0, row) for time, row in self.events] + [(time, 1, row) for time, row in strobes],
                           key=lambda item: (item[0], item[1]))
