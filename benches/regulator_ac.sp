@@ -32,12 +32,12 @@ xdac vref d0 d1 d2 d3 d4 vdac vdd 0 dac
 xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp regulator
 
 * LOAD
-* Array leakage and capacitance, plus the canary skew leakers (16 canaries, up to 7 units of about
-* 10 nA) and array leakage at a trial as 1.3 uA, either set or stepped.
+* Array leakage and capacitance, plus the canary skew leakers at a trial, either set or stepped. The
+* canaries draw about 5.6 uA at the largest skew, so the trial load is taken as 6 uA.
 rarray vddar 0 5meg
 carray vddar 0 1p
 itrial vddar 0 dc 0
-istep vddar 0 dc 0 pulse(0 1.3u 20u 20n 20n 20u 100u)
+istep vddar 0 dc 0 pulse(0 6u 20u 20n 20n 20u 100u)
 
 * LOOP BREAK
 * The loop is opened at the transconductance of the amplifier's FB input device (Blackman). The AC
@@ -61,7 +61,7 @@ set pm_worst = 1e3
 set gm_worst = 1e3
 
 foreach code 0 16 31
-  foreach load 0 1.3u
+  foreach load 0 6u
 
     * code and trial load
     let bit0 = $supply * ($code - 2 * floor($code / 2))

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
 ERROR = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|no such vector|measure.*failed", re.MULTILINE)
@@ -70,7 +71,9 @@ def run(deck, name, replace=None, folder=None):
     folder = Path(folder or os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     body = inline(deck, replace or {})
-    text = [f"* {name}", f".include {header}", f".include {netlist}", *link_cosim(body[1:], folder)]
+    # The pin buffers are kit cells, which the netlist of a command bench does not carry.
+    text = [f"* {name}", f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
+            *link_cosim(body[1:], folder)]
     deck_file = folder / f"{name}.sp"
     deck_file.write_text("\n".join(text) + "\n")
     done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True, text=True)

@@ -66,23 +66,27 @@ is on the open-items list (signoff/pending) and says so.
      - Cc from VDDAR to the first-stage output closes a loop that inverts twice, so it is regenerative, and a
        margin computed as 180 + phase reads as ample.
      - fails stability while the rows pass
-     - See the regulator notes in the design notes.
-     - regulator_ac with the loop gain sign checked, and a VDDAR load-step transient
+     - The error amplifier now drives the header gate directly, so the header is the second stage, and Cc with
+       its nulling resistor runs from VDDAR to the header gate, around one inversion. The loop gain is broken at
+       the amplifier's feedback input and its phase is unwrapped, so a loop that turns towards +180 deg fails.
+     - regulator_ac (margins, and step_overshoot_mv from a VDDAR load step); the same bench with the amplifier
+       inputs swapped was seen to print -180 deg
    * - 10
      - At SKEW = 0 (one leaker unit) the canary failure voltage drops by about 45 mV and its flip takes about
        three times longer, so trials that should fail pass.
      - loses data at a legal pin setting
-     - The leaker units are sized so that the weakest setting meets the margin and flip time.
-     - drv and canary_flip take the worst over the four SKEW settings
+     - The leaker unit is 0.5/4 um, about 50 nA from the NBIAS mirror, so that one unit still flips a canary in
+       time and keeps the margin.
+     - drv (margin_mv is the worst of the four settings) and canary_flip (flip_us is the worst of the four)
    * - 11
      - A discharge that times out in every trial leaves the canaries near full supply, so bisection ends at
        code 0 and CODE becomes 1 with CAL_FAIL high.
      - loses data in a later sleep
      - A timeout during calibration aborts the search, restores the supply and loads CODE with 31.
-     - the controller co-simulation test (timeout case)
+     - logic (the Icarus testbench's timeout case) and the controller co-simulation test in make test
    * - 12
      - A code calibrated at 0 C is used in a sleep at 70 C (or the reverse), and the margin can be used up by
        the temperature shift.
      - loses data after a temperature change
-     - The margin is required across the temperature range.
-     - drv compares the first canary failure at one end of the range with the worst cell at the other
+     - The margin is required across the temperature range, so each sample is swept at 0 C and at 70 C.
+     - drv pairs the lower first-canary failure voltage with the higher worst-cell retention voltage

@@ -81,3 +81,22 @@ design now.
   100 nA fs_hot settled too slowly. The tail is 160 nA, which is a compromise.
 - **The hold testbench took 330 to 600 s** with clocked kit flops and then a transmission-line delay. It uses an
   RC delay and a kit latch for the controller's synchroniser delay.
+- **hold_undershoot missed at ff_hot (13.8 mV).** The idle NMOS mirror diode of the amplifier had no current
+  during the discharge and recovered slowly after release, so VDDAR was still 5 to 15 mV low at the settle point.
+  A 50 nA standing feed into both mirror diodes and a 220 nA tail fixed it (2.5 mV at ff_hot).
+- **The canary leakers draw more than the loop was first tuned for** (about 2.4 uA at the default SKEW and 5.6 uA
+  at seven units, against 1.3 uA). The stability testbench uses 6 uA now, and the loop holds 13.6 dB of gain
+  margin at ss_cold.
+
+## Open
+
+- **Hold entry under the canary load undershoots the trial code by 120 to 270 mV.** SKEW_EN is on for the whole
+  calibration, so the canary current flows while the header gate is parked at the bleeder-level replica, and the
+  comparator trips late on a fast fall. Canaries then see a lower supply than the trial code and flip early, which
+  pushes the calibrated code up (safe, but it costs margin and sleep current). A header preset that knows the
+  canary load, or skew switched on after the settle window, is the likely fix.
+- **Whole-macro transients are far slower than the plan's CPU budget.** With the reduced array the circuit holds
+  about 2,400 BSIM4 devices, and ngspice takes about 31 time points per clock cycle at about 4 iterations each,
+  so one microsecond of simulated time costs about two minutes (2.5 us run of the wake testbench at tt: 297 s).
+  The full array is slower again. A calibration is about 2,400 cycles, so the search, retention and macro
+  testbenches need hours per run, against 5 to 20 minutes in the plan.
