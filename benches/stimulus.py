@@ -131,17 +131,6 @@ def calibrate(schedule):
     schedule.step(CALIBRATION_CYCLES)
 
 
-def macro():
-    schedule = Schedule()
-    schedule.reset()
-    calibrate(schedule)
-    write_all(schedule)
-    sleep_and_wake(schedule)
-    read_all(schedule)
-    schedule.idle(4)
-    return schedule
-
-
 def search():
     schedule = Schedule()
     schedule.reset()
@@ -151,14 +140,20 @@ def search():
     return schedule
 
 
-def retention():
+def retention(calibrated=False):
     schedule = Schedule()
     schedule.reset()
+    if calibrated:
+        calibrate(schedule)
     write_all(schedule)
     sleep_and_wake(schedule)
     read_all(schedule)
     schedule.idle(4)
     return schedule
+
+
+def macro():
+    return retention(calibrated=True)
 
 
 def wake():
