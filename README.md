@@ -59,7 +59,46 @@ turns the bit-line keepers on and clamps every word line, and the regulator hold
 
 ## Results
 
-RESULTS_TABLE
+Figures below come from one run of `bash .ci/run` on a clean clone at the head of this work (the sign-off part
+took 1734 s on 8 cores; the whole CI run is given at the end of the table). Every figure is from the schematic
+with estimated wire loads: no block is drawn yet, so the rows that ask for the extracted array run on the
+schematic array and the layout stays open.
+
+| Row | Limit | Figure | Worst at | Status |
+|---|---|---|---|---|
+| rw_checkerboard (bits read back correct) | at least 128 | 128 | every corner | met on the schematic |
+| search_runs (loop-set voltage) | 320 to 920 mV | not measured | | open: stopped at 5 min in CI |
+| retention_256 (bits after 5 us of sleep) | at least 256 | not measured | | open: stopped at 5 min in CI |
+| canary_margin (first canary above worst cell) | at least 40 mV | 93.2 mV | fs_hot, sample 3 | met on the schematic |
+| model_agreement | at most 20 mV | not measured | | open: no model yet |
+| regulator_accuracy | at most 15 mV | 5.33 mV | ss_cold, sample 2 | met on the schematic |
+| regulator_phase_margin | at least 45 deg | 78.9 deg | ff_hot | met on the schematic |
+| regulator_gain_margin | at least 10 dB | 13.7 dB | tt | met on the schematic |
+| wakeup | at most 2 us | not measured | | open: stopped at 5 min in CI |
+| sleep_current | at most 3 uA | not measured | | open: stopped at 5 min in CI |
+| sleep_current_hot (stretch) | at most 6 uA | not measured | | stretch, gates nothing |
+| macro_function | at least 256 | not measured | | open: stopped at 5 min in CI |
+| logic_bench, logic_reset | 0 | 0, 0 | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not measured | | open: no flow script yet |
+| canary_flip_time (project) | at most 2 us | 1.82 us | ss_cold | met on the schematic |
+| hold_undershoot (project) | at most 10 mV | 2.54 mV | ff_hot | met on the schematic |
+| hold_settle_error (project) | at most 15 mV | 8.09 mV | fs_hot | met on the schematic |
+| hold_inflow (project) | at most 0.1 uA | 0.00012 uA | ff_hot | met on the schematic |
+| column_inflow (project) | at most 0.1 uA | 0 uA | ff_hot | met on the schematic |
+
+The canary margin row sweeps each mismatch sample at 0 C and at 70 C and takes the worst of the four SKEW
+settings, because the code can be calibrated at one end of the temperature range and used at the other.
+
+### Whole-loop testbenches
+
+The search, retention, wake, sleep and macro testbenches simulate the whole circuit with the controller in
+co-simulation. ngspice needs about 119 s per simulated microsecond for the reduced array at tt (a 2.5 us run of
+the wake testbench: about 31 time points per clock cycle at about four Newton iterations each, with the
+device evaluation taking three quarters of the time). A calibration is about 2,400 clock cycles, so one search
+takes hours and the macro testbench with the full array longer still. CI stops these five testbenches at 5
+minutes and their rows stay open. `make macro` and `make long` run them to the end through a configuration
+that raises every time-out a hundredfold. None of those long runs has finished yet, so the canary search, the
+wake-up time and the sleep current have no transistor-level figure.
 
 ## Build and check
 

@@ -13,7 +13,7 @@ outputs of always-on blocks swing between VSS and VDD. Control signals are activ
 | canary_cell | BL BLB WL VDDAR VSS SKA SKB SKC | same 6T, every device at least 4x the area; NMOS leakers on Q in groups of 1 (SKA), 2 (SKB) and 4 (SKC) units; the weak value is Q = 1 |
 | skew_bias | NBIAS SKEW_EN SKEW0 SKEW1 SKA SKB SKC VDD VSS | drives SKA to NBIAS while SKEW_EN, SKB while SKEW_EN and SKEW0, SKC while SKEW_EN and SKEW1; a line that is off is held at VSS, so 1, 3, 5 or 7 units are on |
 | array | BL0..BL15 BLB0..BLB15 WL0..WL15 WLC VDDAR VSS SKA SKB SKC | 16 rows of bitcells (row r is word r, column i is bit i) and the canary row on WLC, on the same bit lines |
-| array_reduced | same ports as array | the canary row, word 0 in full and column 0 in full; the search, wake and hold testbenches use it |
+| array_reduced | same ports as array | the canary row, word 0 in full and column 0 in full; the search and wake testbenches use it |
 | column | BL BLB DIN DOUT PRE_B WEN SAE HOLD ISO VDDP VDDAR VDD VSS | precharge and equaliser, write driver, latch sense amplifier behind isolation, output latch, BL keepers (on in HOLD), DOUT clamp to 0 on ISO |
 | rowdec | A0 A1 A2 A3 CANSEL WL_EN HOLD WL0..WL15 WLC VDDP VDD VSS | WL of the addressed row, or WLC when CANSEL, high while WL_EN; every WL and WLC clamped to VSS in HOLD |
 | timing | CLK ACC WR HOLD PRE_B WL_EN SAE WEN VDDP VDD VSS | precharge while CLK is high; WL_EN while CLK is low in an access cycle (ACC); SAE after an inverter delay in a read; WEN in a write (WR) |
