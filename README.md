@@ -59,8 +59,9 @@ turns the bit-line keepers on and clamps every word line, and the regulator hold
 
 ## Results
 
-Figures below come from one run of `bash .ci/run` on a clean clone at the head of this work (the sign-off part
-took 1734 s on 8 cores; the whole CI run is given at the end of the table). Every figure is from the schematic
+Figures below come from one run of `bash .ci/run` on a clean clone at the head of this work, with an empty
+HOME, on 8 cores: the sign-off part took 1734 s and the whole run 1956 s, and it ended `SIGNOFF OPEN` with the
+project's tests passing. Every figure is from the schematic
 with estimated wire loads: no block is drawn yet, so the rows that ask for the extracted array run on the
 schematic array and the layout stays open.
 
