@@ -99,4 +99,8 @@ design now.
   about 2,400 BSIM4 devices, and ngspice takes about 31 time points per clock cycle at about 4 iterations each,
   so one microsecond of simulated time costs about two minutes (2.5 us run of the wake testbench at tt: 297 s).
   The full array is slower again. A calibration is about 2,400 cycles, so the search, retention and macro
-  testbenches need hours per run, against 5 to 20 minutes in the plan.
+  testbenches need hours per run, against 5 to 20 minutes in the plan. On a 1.5 us run of the wake testbench
+  at tt, `bypass=1` cut the analysis time from 173 s to 149 s, and `bypass=1` with `reltol=3e-3` to 130 s. Neither
+  is in the configuration, since neither comes near the tenfold gain that CI would need. Setting the
+  control variable `xtrtol=7` keeps ngspice from lowering trtol to 1 for the XSPICE devices, which roughly
+  halved the time points of a read and write run, and the macro testbenches use it.
