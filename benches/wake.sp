@@ -10,19 +10,28 @@ save v(sleep) v(clk) v(xdut.vddar) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) 
 run
 
 * SLEEP EXIT TO FIRST VALID READ
-* The first read after wake is valid at the clock edge after word 0 reaches DOUT. A wrong bit there makes the
-* figure fail by far.
+* Word 0 is valid at the first clock edge, after the sleep request falls, at which every DOUT bit matches it.
+* DOUT shows the output latch from the moment ISO falls, before any read, so an earlier edge can show a stale
+* word. No match within 150 edges makes the figure fail by far.
 meas tran exit_at when v(sleep)=0.9 fall=1
-meas tran data_at when v(dout1)=0.9 rise=1 td=$&exit_at
-meas tran valid_at when v(clk)=0.9 rise=1 td=$&data_at
-let wrong = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran level find v(dout$bit) at=$&valid_at
-  meas tran expected find v(expect$bit) at=$&valid_at
-  let wrong = wrong + ((level gt 0.8) ne (expected gt 0.8))
+let wake_us = 1e6
+let edge = 1
+while edge le 150
+  meas tran edge_at when v(clk)=0.9 rise=$&edge td=$&exit_at
+  let sample_at = edge_at - 1.5n
+  let wrong = 0
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran level find v(dout$bit) at=$&sample_at
+    meas tran expected find v(expect$bit) at=$&sample_at
+    let wrong = wrong + ((level gt 0.8) ne (expected gt 0.8))
+  end
+  if wrong = 0
+    let wake_us = (edge_at - exit_at) * 1e6
+    break
+  end
+  let edge = edge + 1
 end
-let wake_us = (valid_at - exit_at) * 1e6 + wrong * 1e6
 echo wake_us = $&wake_us
-echo wrong_bits = $&wrong
+echo edges_to_valid = $&edge
 .endc
 .end
