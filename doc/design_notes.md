@@ -88,6 +88,10 @@ design now.
   at seven units, against 1.3 uA). The stability testbench uses 6 uA now, and the loop holds 13.6 dB of gain
   margin at ss_cold.
 
+- **The first long wake run reported eight wrong bits.** It took the first clock edge after DOUT1 rose as the
+  valid point, but DOUT shows the output latch's power-up word as soon as ISO falls, before the first read. The
+  testbench now takes the first edge after the sleep request falls at which the whole word is right.
+
 ## Open
 
 - **Hold entry under the canary load undershoots the trial code by 120 to 270 mV.** SKEW_EN is on for the whole
