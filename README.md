@@ -75,7 +75,7 @@ schematic array and the layout stays open.
 | regulator_accuracy | at most 15 mV | 5.33 mV | ss_cold, sample 2 | met on the schematic |
 | regulator_phase_margin | at least 45 deg | 78.9 deg | ff_hot | met on the schematic |
 | regulator_gain_margin | at least 10 dB | 13.7 dB | tt | met on the schematic |
-| wakeup | at most 2 us | not measured | | open: stopped at 5 min in CI |
+| wakeup | at most 2 us | not measured in CI (0.569 us at tt in a long run) | | open: stopped at 5 min in CI |
 | sleep_current | at most 3 uA | not measured | | open: stopped at 5 min in CI |
 | sleep_current_hot (stretch) | at most 6 uA | not measured | | stretch, gates nothing |
 | macro_function | at least 256 | not measured | | open: stopped at 5 min in CI |
@@ -98,8 +98,11 @@ the wake testbench: about 31 time points per clock cycle at about four Newton it
 device evaluation taking three quarters of the time). A calibration is about 2,400 clock cycles, so one search
 takes hours and the macro testbench with the full array longer still. CI stops these five testbenches at 5
 minutes and their rows stay open. `make macro` and `make long` run them to the end through a configuration
-that raises every time-out a hundredfold. None of those long runs has finished yet, so the canary search, the
-wake-up time and the sleep current have no transistor-level figure.
+that raises every time-out a hundredfold. One long run has finished: the wake testbench at tt
+(`signoff sim build/long.toml wake --corner tt`, about 23 minutes) wrote word 0, entered sleep through the
+discharge, the comparator trip and the settle window at code 31, woke, and read word 0 back correct 0.569 us
+after the sleep request fell (limit 2 us), 29 clock edges. The canary search, the retention read-back and the
+sleep current have no transistor-level figure yet.
 
 ## Build and check
 
