@@ -128,3 +128,7 @@ off; `SIGNOFF OPEN` means that every failing item is on the open-items list, sig
 | signoff/ | the sign-off configuration, the locked limits (copied, never edited) and the open items |
 | doc/ | block ports, design review, design notes |
 | tests/ | tests of the project's own code, with their inputs in tests/cases |
+
+benches/core_rw.sp drives the array and periphery from bench sources without the controller. It was used to
+bring up the periphery (128 of 128 bits at tt and fs_hot, about 10 CPU minutes each) and is run by hand; it is
+no sign-off row.
