@@ -19,6 +19,17 @@ design now.
   capped the time step, and buffers on every input added load. The testbenches use a 10 ns step, and the inputs
   enter through the ADC bridges alone.
 
+- **A Verilator pin driver beside the Icarus controller never left reset.** Alone it ran, and so did a build
+  made earlier by hand, but the project's build produced no output edges with the controller in the same run,
+  and the cause was not found. The testbenches drive the pins from d_source vector files written by
+  benches/stimulus.py, on a fixed schedule with room for the slowest calibration.
+- **The first read and write run counted 80 of 128 bits** although every word read back right. The expected word
+  changed on the same edge as the read strobe, so it was mid-swing where it was sampled. The expected word is now
+  set 1 ns ahead of the strobe.
+- **A full-array run was killed for lack of memory.** Each full-array ngspice takes 3 to 4 GB with the sky130
+  continuous models, and a run started beside CI's eight pushed the machine over 24 GB. Long runs are started
+  only when CI is not running.
+
 ## Array and canary row
 
 - **A pull-up of L = 0.5 um or more left the 6T cell without two stable states at 0.6 V.** pfet_01v8 has a
