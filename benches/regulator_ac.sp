@@ -29,7 +29,7 @@ vskewen skew_en 0 0
 
 * DUT
 xdac vref d0 d1 d2 d3 d4 vdac vdd 0 dac
-xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp regulator
+xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp 0 0 0 regulator
 
 * LOAD
 * Array leakage and capacitance, plus the canary skew leakers at a trial, either set or stepped. The

@@ -15,7 +15,7 @@ Xctrl CLK RST_N CS WE CAL SLEEP CMP ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 
 * SUPPLY SWITCHES AND RETENTION LOOP
 Xswitches VDD VSS VDDP VDDAR PGH_EN PSW_EN switches
 Xdac VREF DC0 DC1 DC2 DC3 DC4 VDAC VDD VSS dac
-Xregulator VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP regulator
+Xregulator VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP SKA SKB SKC regulator
 Xskew NBIAS SKEW_EN SKEW0 SKEW1 SKA SKB SKC VDD VSS skew_bias
 
 * ARRAY

@@ -1,0 +1,2 @@
+hold_timer placeholder
+.end

@@ -1,0 +1,2 @@
+.subckt hold_timer START SLEEP SLEEP_ACK DONE CLK_REQ NBIAS VDD VSS
+.ends hold_timer
