@@ -5,18 +5,18 @@ CONFIG := signoff/niakeep.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all rtl vectors macro long ci signoff pending test clean
+.PHONY: all rtl drivers macro long ci signoff pending test clean
 
-all: rtl vectors build/cells/niakeep_reduced.spice
+all: rtl drivers build/cells/niakeep_reduced.spice
 
 -include rtl.mk
 
-# PIN SCHEDULES
-VECTORS := $(foreach mode,rw macro search retention wake sleep,build/bench/$(mode).vec)
+# PIN DRIVERS
+DRIVERS := $(foreach mode,rw macro search retention wake sleep,build/bench/$(mode).state)
 
-vectors: $(VECTORS)
+drivers: $(DRIVERS)
 
-$(VECTORS) &: benches/stimulus.py
+$(DRIVERS) &: benches/stimulus.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/stimulus.py build/bench
 

@@ -1,35 +1,50 @@
 Niakeep retention: full array written with a checkerboard, 5 us of sleep at the searched code, wake, 16 reads
 .include ../cells/niakeep.spice
 .include harness.inc
-.model stimulus d_source(input_file="$ROOT/build/bench/retention.vec")
-.tran 10n 15u
+.model driver d_state(clk_delay=1n reset_delay=1n state_file="$ROOT/build/bench/retention.state" reset_state=0)
+.param sleep_time=5u
+.tran 10n 200u
 .control
 set num_threads=1
 set xtrtol=7
-save v(strobe) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15) v(sleep_ack) v(xdut.vddar)
+save v(clk) v(strobe) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
+stop when v(finish) > 0.9
 run
 
 * READ CHECKS
-* Each strobe marks the edge that ends a read; DOUT is compared with the expected word there.
+* DOUT is compared with the expected word just before the clock edge that ends each strobed cycle. A run that
+* never finished, or whose driver gave up, counts no bit.
+let last = length(time) - 1
+let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
 let bits_correct = 0
-let check = 1
-while check le 16
-  meas tran strobe_at when v(strobe)=0.9 rise=$&check
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran level find v(dout$bit) at=$&strobe_at
-    meas tran expected find v(expect$bit) at=$&strobe_at
-    let bits_correct = bits_correct + ((level gt 0.8) eq (expected gt 0.8))
+let vddar_mv = 0
+if finished
+  let check = 1
+  while check le 16
+    meas tran strobe_at when v(strobe)=0.9 rise=$&check
+    meas tran edge_at when v(clk)=0.9 rise=1 td=$&strobe_at
+    let sample_at = edge_at - 1.5n
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      meas tran level find v(dout$bit) at=$&sample_at
+      meas tran expected find v(expect$bit) at=$&sample_at
+      let bits_correct = bits_correct + ((level gt 0.8) eq (expected gt 0.8))
+    end
+    let check = check + 1
   end
-  let check = check + 1
-end
-echo bits_correct = $&bits_correct
 
-* SLEEP SUPPLY
-meas tran sleep_start when v(sleep_ack)=0.9 rise=1
-let window_start = sleep_start + 3u
-let window_end = sleep_start + 4.5u
-meas tran vddar_sleep avg v(xdut.vddar) from=$&window_start to=$&window_end
-let vddar_mv = vddar_sleep * 1000
+  * SLEEP SUPPLY
+  meas tran sleep_start when v(sleep_ack)=0.9 rise=1
+  let window_start = sleep_start + 3u
+  let window_end = sleep_start + 4.5u
+  meas tran vddar_sleep avg v(xdut.vddar) from=$&window_start to=$&window_end
+  let vddar_mv = vddar_sleep * 1000
+end
+let code = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(code2)[last] gt 0.8) + 8*(v(code3)[last] gt 0.8) + 16*(v(code4)[last] gt 0.8)
+let cal_fail = v(cal_fail)[last] gt 0.8
+echo bits_correct = $&bits_correct
 echo vddar_mv = $&vddar_mv
+echo code = $&code
+echo cal_fail = $&cal_fail
+echo finished = $&finished
 .endc
 .end

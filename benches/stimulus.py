@@ -1,26 +1,29 @@
-"""Pin schedules of the macro testbenches, written as XSPICE d_source vector files.
+"""Pin drivers of the macro testbenches, written as XSPICE d_state files.
 
-The clock rises at 10 ns + 20 ns x k (edge k). Pins change 1 ns after the falling edge that follows edge k, so
-edge k + 1 samples them. A read asked for in cycle k is sampled at edge k + 1 and its data is checked at edge
-k + 2, where the strobe column pulses and the expected word is on the expect columns.
+The driver is a state machine clocked by the falling edge of the testbench clock, which stops while CLK_REQ is
+low. A state sets every pin for one cycle, so a rising edge samples the pins of the state before it. A read
+asked for in one state is checked at the rising edge that ends the next state, where the strobe output is high
+and the expected word is on the expect outputs. A wait state holds its pins until a handshake input is high,
+and gives up after a fixed number of clocked cycles, which raises both finish and abort.
 """
 
 import sys
 from pathlib import Path
 
-PERIOD_NS = 20.0
-FIRST_EDGE_NS = 10.0
-CHANGE_NS = 11.0          # after the falling edge at 10 ns + 10 ns into the cycle
-STROBE_LEAD_NS = 1.5      # strobe rises this long before the edge that ends a read, 1 ns after the expected word
-
-CALIBRATION_CYCLES = 2900  # six trials with discharges of up to about 200 cycles each
-ENTRY_CYCLES = 360         # hold entry: bias wait, discharge of up to about 250 cycles, settle window
-SLEEP_CYCLES = 250         # 5 us at 50 MHz
-WAKE_CYCLES = 30           # restore takes 26 cycles before READY
-
-PINS = ["rst_n", "cs", "we", "cal", "sleep"] + [f"addr{bit}" for bit in range(3, -1, -1)] + \
+PINS = ["rst_n", "cs", "we", "cal", "sleep_request"] + [f"addr{bit}" for bit in range(3, -1, -1)] + \
        [f"din{bit}" for bit in range(15, -1, -1)]
 CHECKS = ["strobe"] + [f"expect{bit}" for bit in range(15, -1, -1)]
+FLAGS = ["finish", "abort"]
+OUTPUTS = PINS + CHECKS + FLAGS
+INPUTS = ["ready", "cal_done", "sleep_ack", "slept"]
+
+# Clocked cycles that each wait may take before the run is given up. A calibration takes about 220, and the
+# timed part of each hold stops the clock, so it costs a few cycles only.
+RESET_LIMIT = 20
+CALIBRATION_LIMIT = 400
+SLEEP_LIMIT = 100
+WAKE_LIMIT = 100
+LINE_LIMIT = 199           # d_state reads each line into 200 characters
 
 
 def checkerboard(word, inverse=False):
@@ -29,68 +32,107 @@ def checkerboard(word, inverse=False):
 
 
 class Schedule:
-    """Pin values cycle by cycle, and the read checks with their expected words."""
+    """The driver's states, each with its output levels and its transitions."""
 
     def __init__(self):
-        self.cycle = 0
         self.pins = {name: 0 for name in PINS}
-        self.events = [(0.0, self.row())]
+        self.expected = 0
+        self.states = []
         self.checks = []
-
-    def row(self):
-        return [self.pins[name] for name in PINS]
-
-    def set(self, **values):
-        self.pins.update(values)
-        self.events.append((FIRST_EDGE_NS + PERIOD_NS * self.cycle + CHANGE_NS, self.row()))
-
-    def step(self, cycles=1):
-        self.cycle += cycles
 
     def word(self, name, value, width):
         return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
 
+    def outputs(self, strobe=0, expected=None, finish=0, abort=0):
+        expected = self.expected if expected is None else expected
+        checks = [strobe] + [(expected >> bit) & 1 for bit in range(15, -1, -1)]
+        return [self.pins[name] for name in PINS] + checks + [finish, abort]
+
+    def add(self, outputs, moves=None):
+        """One state; moves are (input levels, target) pairs, tried in order. Without moves it goes on."""
+        self.states.append((outputs, moves))
+        return len(self.states) - 1
+
+    def step(self, cycles=1, **values):
+        self.pins.update(values)
+        for _ in range(cycles):
+            self.add(self.outputs())
+
     def write(self, word, data):
-        self.set(cs=1, we=1, **self.word("addr", word, 4), **self.word("din", data, 16))
-        self.step()
+        self.step(cs=1, we=1, **self.word("addr", word, 4), **self.word("din", data, 16))
 
     def read(self, word, expected):
-        self.set(cs=1, we=0, **self.word("addr", word, 4))
-        self.checks.append((self.cycle + 2, expected))
-        self.step()
-        self.idle()
+        self.step(cs=1, we=0, **self.word("addr", word, 4))
+        self.pins.update(cs=0, we=0)
+        self.checks.append(len(self.states))
+        self.add(self.outputs(strobe=1, expected=expected))
 
     def idle(self, cycles=1):
-        self.set(cs=0, we=0)
-        self.step(cycles)
+        self.step(cycles, cs=0, we=0)
+
+    def wait(self, signal, limit):
+        """Hold the pins until `signal` is high, for at most `limit` clocked cycles."""
+        levels = ["x"] * len(INPUTS)
+        levels[INPUTS.index(signal)] = "1"
+        first = len(self.states)
+        done = first + limit + 1
+        for index in range(limit):
+            self.add(self.outputs(), [(levels, done), (["x"] * len(INPUTS), first + index + 1)])
+        self.states.append(("abort", None))
 
     def reset(self):
-        self.set(rst_n=0)
-        self.step(4)
-        self.set(rst_n=1)
-        self.step(6)
+        self.step(4, rst_n=0)
+        self.step(rst_n=1)
+        self.wait("ready", RESET_LIMIT)
 
-    def vectors(self):
-        """d_source lines: time, then pin states, then strobe and expected word."""
-        strobes = []
-        for edge, expected in self.checks:
-            rise = FIRST_EDGE_NS + PERIOD_NS * edge - STROBE_LEAD_NS
-            bits = [(expected >> bit) & 1 for bit in range(15, -1, -1)]
-            strobes += [(rise - 1.0, [0] + bits), (rise, [1] + bits), (rise + 1.0, [0] + bits)]
-        merged, pins, check = [], self.events[0][1], [0] * len(CHECKS)
-        timeline = sorted([(time, 0, row) for time, row in self.events] + [(time, 1, row) for time, row in strobes],
-                          key=lambda item: (item[0], item[1]))
-        for time, kind, row in timeline:
-            if kind == 0:
-                pins = row
-            else:
-                check = row
-            line = f"{time:.3f}n " + " ".join(f"{value}s" for value in pins + check)
-            if merged and merged[-1].startswith(f"{time:.3f}n "):
-                merged[-1] = line
-            else:
-                merged.append(line)
-        return merged
+    def finish(self):
+        self.add(self.outputs(finish=1), [(["x"] * len(INPUTS), "self")])
+
+    def lines(self):
+        """The d_state file: a state's first line carries its outputs, the others only inputs and target."""
+        if not self.states or self.states[-1][0] == "abort":
+            raise ValueError("a schedule must end with finish")
+        abort = self.outputs(finish=1, abort=1)
+        text = ["* Generated by benches/stimulus.py", "* outputs " + " ".join(OUTPUTS[:25]),
+                "* outputs " + " ".join(OUTPUTS[25:]), "* inputs " + " ".join(INPUTS)]
+        for number, (outputs, moves) in enumerate(self.states):
+            if outputs == "abort":
+                outputs, moves = abort, [(["x"] * len(INPUTS), number)]
+            if moves is None:
+                moves = [(["x"] * len(INPUTS), number + 1)]
+            levels = " ".join(f"{value}s" for value in outputs)
+            for index, (inputs, target) in enumerate(moves):
+                target = number if target == "self" else target
+                move = f"{' '.join(inputs)} -> {target}"
+                line = f"{number} {levels} {move}" if index == 0 else f"{' ' * len(str(number))} {move}"
+                if len(line) > LINE_LIMIT:
+                    raise ValueError(f"state {number}: line of {len(line)} characters")
+                text.append(line)
+        return text
+
+
+def write_all(schedule):
+    for word in range(16):
+        schedule.write(word, checkerboard(word))
+    schedule.idle()
+
+
+def read_all(schedule):
+    for word in range(16):
+        schedule.read(word, checkerboard(word))
+
+
+def calibrate(schedule):
+    schedule.step(2, cal=1)
+    schedule.step(cal=0)
+    schedule.wait("cal_done", CALIBRATION_LIMIT)
+
+
+def sleep_and_wake(schedule):
+    schedule.step(sleep_request=1)
+    schedule.wait("slept", SLEEP_LIMIT)
+    schedule.step(sleep_request=0)
+    schedule.wait("ready", WAKE_LIMIT)
 
 
 def rw():
@@ -102,41 +144,18 @@ def rw():
         schedule.idle()
         for word in (0, 5, 10, 15):
             schedule.read(word, checkerboard(word, inverse))
-    schedule.idle(4)
+    schedule.idle(2)
+    schedule.finish()
     return schedule
-
-
-def write_all(schedule):
-    for word in range(16):
-        schedule.write(word, checkerboard(word))
-    schedule.idle()
-
-
-def sleep_and_wake(schedule):
-    schedule.set(sleep=1)
-    schedule.step(ENTRY_CYCLES + SLEEP_CYCLES)
-    schedule.set(sleep=0)
-    schedule.step(WAKE_CYCLES)
-
-
-def read_all(schedule):
-    for word in range(16):
-        schedule.read(word, checkerboard(word))
-
-
-def calibrate(schedule):
-    schedule.set(cal=1)
-    schedule.step(2)
-    schedule.set(cal=0)
-    schedule.step(CALIBRATION_CYCLES)
 
 
 def search():
     schedule = Schedule()
     schedule.reset()
     calibrate(schedule)
-    schedule.set(sleep=1)
-    schedule.step(ENTRY_CYCLES + SLEEP_CYCLES)
+    schedule.step(sleep_request=1)
+    schedule.wait("slept", SLEEP_LIMIT)
+    schedule.finish()
     return schedule
 
 
@@ -148,7 +167,8 @@ def retention(calibrated=False):
     write_all(schedule)
     sleep_and_wake(schedule)
     read_all(schedule)
-    schedule.idle(4)
+    schedule.idle(2)
+    schedule.finish()
     return schedule
 
 
@@ -157,26 +177,29 @@ def macro():
 
 
 def wake():
-    # The read of word 0 is asked for in every cycle from the wake request on, so the first one that the
-    # controller takes shows the wake-up time.
+    # Word 0 is asked for in every cycle from the wake request on, so the first read that the controller takes
+    # shows the wake-up time. The testbench finds the first edge at which DOUT shows the word.
     schedule = Schedule()
     schedule.reset()
     schedule.write(0, checkerboard(0))
     schedule.idle()
-    schedule.set(sleep=1)
-    schedule.step(ENTRY_CYCLES + 40)
-    schedule.set(sleep=0, cs=1, we=0, **schedule.word("addr", 0, 4))
-    schedule.checks.append((schedule.cycle, checkerboard(0)))
-    schedule.step(WAKE_CYCLES + 10)
-    schedule.idle(4)
+    schedule.step(sleep_request=1)
+    schedule.wait("slept", SLEEP_LIMIT)
+    schedule.expected = checkerboard(0)
+    schedule.step(60, sleep_request=0, cs=1, we=0, **schedule.word("addr", 0, 4))
+    schedule.pins.update(cs=0)
+    schedule.checks.append(len(schedule.states))
+    schedule.add(schedule.outputs(strobe=1, expected=checkerboard(0)))
+    schedule.finish()
     return schedule
 
 
 def sleep():
     schedule = Schedule()
     schedule.reset()
-    schedule.set(sleep=1)
-    schedule.step(ENTRY_CYCLES + SLEEP_CYCLES)
+    schedule.step(sleep_request=1)
+    schedule.wait("slept", SLEEP_LIMIT)
+    schedule.finish()
     return schedule
 
 
@@ -187,9 +210,7 @@ def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, build in MODES.items():
-        schedule = build()
-        header = "* Generated by benches/stimulus.py: " + " ".join(PINS + CHECKS)
-        (folder / f"{name}.vec").write_text("\n".join([header, *schedule.vectors()]) + "\n")
+        (folder / f"{name}.state").write_text("\n".join(build().lines()) + "\n")
     return 0
 
 

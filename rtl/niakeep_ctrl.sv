@@ -11,6 +11,7 @@ module niakeep_ctrl #(
   input  logic        CAL,
   input  logic        SLEEP,
   input  logic        CMP,
+  input  logic        TIMER_DONE,
   input  logic [3:0]  ADDR,
   input  logic [15:0] DIN,
   input  logic [15:0] DOUT,
@@ -25,6 +26,7 @@ module niakeep_ctrl #(
   output logic        PSW_EN,
   output logic        REG_EN,
   output logic        DIS_EN,
+  output logic        TIMER_RUN,
   output logic        SKEW_EN,
   output logic [4:0]  DC,
   output logic [4:0]  CODE,
@@ -35,26 +37,23 @@ module niakeep_ctrl #(
 );
 
   // WAITS IN CLK CYCLES
-  localparam logic [7:0] BIAS_WAIT       = 8'd5;    // regulator bias start-up before PSW opens
-  localparam logic [7:0] CMP_BLANK       = 8'd4;
-  localparam logic [7:0] DISCHARGE_LIMIT = 8'd250;
-  localparam logic [7:0] SETTLE_WAIT     = 8'd100;
-  localparam logic [7:0] TRIAL_WAIT      = 8'd150;  // 3 us at 50 MHz
-  localparam logic [7:0] VDDP_WAIT       = 8'd20;
-  localparam logic [7:0] VDDAR_WAIT      = 8'd5;
+  // The discharge, settling and canary exposure are timed by the always-on hold timer, with CLK stopped.
+  localparam logic [7:0] BIAS_WAIT  = 8'd5;   // regulator bias start-up before PSW opens
+  localparam logic [7:0] VDDP_WAIT  = 8'd20;
+  localparam logic [7:0] VDDAR_WAIT = 8'd5;
 
   localparam logic [4:0]  SAFE_CODE = 5'd31;
   localparam logic [15:0] WEAK_WORD = 16'hFFFF;
 
   typedef enum logic [3:0] {
-    IDLE, LEAVE, WRITE, BIAS, DISCHARGE, SETTLE, TRIAL, ASLEEP,
-    VDDP_UP, VDDAR_UP, RELEASE, READ
+    IDLE, LEAVE, WRITE, BIAS, TIMED, ASLEEP, VDDP_UP, VDDAR_UP, RELEASE, READ
   } state_t;
 
   state_t      state;
   logic [7:0]  count;
   logic        reset_meta, reset_sync;
   logic        cmp_meta, cmp_sync;
+  logic        done_meta, done_sync;
   logic        calibrating, armed, aborted, confirming;
   logic [4:0]  low, high, trial;
 
@@ -63,10 +62,10 @@ module niakeep_ctrl #(
     if (!RST_N) {reset_sync, reset_meta} <= 2'b00;
     else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
 
-  // CMP SYNCHRONISER
+  // CMP AND TIMER SYNCHRONISERS
   always_ff @(posedge CLK or negedge reset_sync)
-    if (!reset_sync) {cmp_sync, cmp_meta} <= 2'b00;
-    else             {cmp_sync, cmp_meta} <= {cmp_meta, CMP};
+    if (!reset_sync) {cmp_sync, cmp_meta, done_sync, done_meta} <= 4'b0000;
+    else             {cmp_sync, cmp_meta, done_sync, done_meta} <= {cmp_meta, CMP, done_meta, TIMER_DONE};
 
   // SEARCH STEP
   logic        pass;
@@ -92,6 +91,7 @@ module niakeep_ctrl #(
       PSW_EN      <= 1'b1;
       REG_EN      <= 1'b0;
       DIS_EN      <= 1'b0;
+      TIMER_RUN   <= 1'b0;
       SKEW_EN     <= 1'b0;
       DC          <= RESET_CODE;
       CODE        <= RESET_CODE;
@@ -177,48 +177,31 @@ module niakeep_ctrl #(
         // HOLD ENTRY
         BIAS:
           if (count == BIAS_WAIT - 8'd1) begin
-            PSW_EN <= 1'b0;
-            DIS_EN <= 1'b1;
-            count  <= '0;
-            state  <= DISCHARGE;
+            PSW_EN    <= 1'b0;
+            DIS_EN    <= 1'b1;
+            TIMER_RUN <= 1'b1;
+            state     <= TIMED;
           end
 
-        // CMP is ignored for the first cycles of the discharge, because the comparator
-        // is unbiased until DIS_EN rises and its output is not valid before it settles.
-        DISCHARGE:
-          if (count >= CMP_BLANK && cmp_sync) begin
-            DIS_EN <= 1'b0;
-            count  <= '0;
-            state  <= SETTLE;
-          end else if (count == DISCHARGE_LIMIT - 8'd1) begin
-            DIS_EN   <= 1'b0;
-            CAL_FAIL <= 1'b1;
-            count    <= '0;
+        // CLK may stop until the timer ends. The regulator has latched CMP at the trip by then, so a low
+        // CMP means that the discharge never reached the code.
+        TIMED:
+          if (done_sync) begin
+            DIS_EN    <= 1'b0;
+            TIMER_RUN <= 1'b0;
+            count     <= '0;
+            if (!cmp_sync) CAL_FAIL <= 1'b1;
             if (calibrating) begin
-              aborted <= 1'b1;
+              aborted <= !cmp_sync;
               PGH_EN  <= 1'b1;
               state   <= VDDP_UP;
-            end else begin
-              state <= SETTLE;
-            end
-          end
-
-        SETTLE:
-          if (count == SETTLE_WAIT - 8'd1) begin
-            count <= '0;
-            if (calibrating) begin
-              state <= TRIAL;
-            end else begin
+            end else if (SLEEP) begin
               SLEEP_ACK <= 1'b1;
               state     <= ASLEEP;
+            end else begin
+              PGH_EN <= 1'b1;
+              state  <= VDDP_UP;
             end
-          end
-
-        TRIAL:
-          if (count == TRIAL_WAIT - 8'd1) begin
-            PGH_EN <= 1'b1;
-            count  <= '0;
-            state  <= VDDP_UP;
           end
 
         // Nothing here may depend on the clock after SLEEP_ACK, since CLK may stop.

@@ -4,28 +4,32 @@
 module niakeep_ctrl_tb;
 
   logic        clk = 1'b0, clock_on = 1'b1;
-  logic        rst_n = 1'b0, cs = 1'b0, we = 1'b0, cal = 1'b0, sleep = 1'b0, cmp = 1'b0;
+  logic        rst_n = 1'b0, cs = 1'b0, we = 1'b0, cal = 1'b0, sleep = 1'b0, cmp = 1'b0, timer_done = 1'b0;
   logic [3:0]  addr = '0;
   logic [15:0] din = '0, dout = '0;
 
-  logic        acc, wr, cansel, hold, iso, pgh_en, psw_en, reg_en, dis_en, skew_en;
+  logic        acc, wr, cansel, hold, iso, pgh_en, psw_en, reg_en, dis_en, timer_run, skew_en;
   logic        ready, sleep_ack, cal_done, cal_fail;
   logic [3:0]  ra;
   logic [15:0] wd;
   logic [4:0]  dc, code;
 
   niakeep_ctrl dut (
-    .CLK(clk), .RST_N(rst_n), .CS(cs), .WE(we), .CAL(cal), .SLEEP(sleep), .CMP(cmp),
+    .CLK(clk), .RST_N(rst_n), .CS(cs), .WE(we), .CAL(cal), .SLEEP(sleep), .CMP(cmp), .TIMER_DONE(timer_done),
     .ADDR(addr), .DIN(din), .DOUT(dout),
     .ACC(acc), .WR(wr), .CANSEL(cansel), .RA(ra), .WD(wd), .HOLD(hold), .ISO(iso),
-    .PGH_EN(pgh_en), .PSW_EN(psw_en), .REG_EN(reg_en), .DIS_EN(dis_en), .SKEW_EN(skew_en),
+    .PGH_EN(pgh_en), .PSW_EN(psw_en), .REG_EN(reg_en), .DIS_EN(dis_en), .TIMER_RUN(timer_run),
+    .SKEW_EN(skew_en),
     .DC(dc), .CODE(code), .READY(ready), .SLEEP_ACK(sleep_ack), .CAL_DONE(cal_done), .CAL_FAIL(cal_fail)
   );
 
-  wire [86:0] outputs = {acc, wr, cansel, ra, wd, hold, iso, pgh_en, psw_en, reg_en, dis_en, skew_en,
-                         dc, code, ready, sleep_ack, cal_done, cal_fail};
+  wire [87:0] outputs = {acc, wr, cansel, ra, wd, hold, iso, pgh_en, psw_en, reg_en, dis_en, timer_run,
+                         skew_en, dc, code, ready, sleep_ack, cal_done, cal_fail};
 
-  always #10 if (clock_on) clk = ~clk;
+  // GATED CLOCK
+  // The clock stops high while CLK_REQ is low, as the chip around the macro may do.
+  wire clk_req = !((timer_run && !timer_done) || (sleep && sleep_ack));
+  always #10 if (clock_on && (clk_req || !clk)) clk = ~clk;
 
   int failures = 0;
   int reset_unknowns = 0;
@@ -45,25 +49,31 @@ module niakeep_ctrl_tb;
   endtask
 
   // ANALOG SIDE
-  int  cmp_delay = 12;             // CLK cycles from DIS_EN to the comparator trip
+  int  timer_ns = 8000;            // hold timer length
+  int  cmp_ns = 2000;              // DIS_EN to the comparator trip
   bit  cmp_dead = 1'b0;
   int  canary_floor = 9;           // lowest code at which every canary keeps its weak value
   int  canary_hole = -1;           // a code that fails although codes below it pass
   int  array_floor = 4;            // lowest code at which the data array keeps its contents
-  int  discharge_cycles = 0;
   logic [15:0] canary = '0;
   logic [15:0] words [16];
   logic [4:0]  hold_code;
 
-  always @(negedge clk) begin
-    if (!dis_en) begin
-      discharge_cycles <= 0;
-      cmp <= 1'b0;
-    end else begin
-      discharge_cycles <= discharge_cycles + 1;
-      if (!cmp_dead && discharge_cycles >= cmp_delay) cmp <= 1'b1;
-    end
+  // The regulator latches its trip until DIS_EN falls.
+  always @(posedge dis_en) begin
+    #(cmp_ns);
+    if (dis_en && !cmp_dead) cmp = 1'b1;
   end
+  always @(negedge dis_en) cmp = 1'b0;
+
+  always @(posedge timer_run) begin
+    #(timer_ns);
+    if (timer_run) timer_done = 1'b1;
+  end
+  always @(negedge timer_run) timer_done = 1'b0;
+
+  int timed_edges = 0;
+  always @(posedge clk) if (timer_run && !timer_done) timed_edges++;
 
   // The canaries and the words are judged at the code that the regulator settles to.
   always @(negedge dis_en) if (rst_n) begin
@@ -92,7 +102,7 @@ module niakeep_ctrl_tb;
 
   // PIN SEQUENCES
   `define WAIT_FOR(signal, limit, what) \
-    for (int count = 0; signal !== 1'b1 && count < limit; count++) @(posedge clk); \
+    for (int count = 0; signal !== 1'b1 && count < limit; count++) begin @(posedge clk); #1; end \
     #1 check(signal === 1'b1, {what, " never came"});
 
   task automatic cycles(input int count);
@@ -122,11 +132,14 @@ module niakeep_ctrl_tb;
     check(dout === data, $sformatf("%s: word %0d reads %h, expected %h", what, word, dout, data));
   endtask
 
+  int calibration_cycles;
+
   // Runs one calibration and checks its code, its flags and the codes of its trials.
   task automatic calibrate(input int expected_code, input bit expected_fail, input string expected_trials,
                            input string what, input bit keep_cal = 1'b0);
     string trials = "";
     @(negedge clk) cal = 1'b1;
+    calibration_cycles = cycle;
     `WAIT_FOR(skew_en, 4, {what, ": calibration start"});
     fork
       begin
@@ -136,12 +149,14 @@ module niakeep_ctrl_tb;
         forever begin
           @(posedge dis_en);
           trials = {trials, $sformatf(" %0d", dc)};
-          check(skew_en && !ready && hold && iso && !pgh_en && reg_en && !psw_en,
+          check(skew_en && !ready && hold && iso && !pgh_en && reg_en && !psw_en && timer_run,
                 {what, ": trial hold state"});
         end
       end
     join_any
     disable fork;
+    calibration_cycles = cycle - calibration_cycles;
+    $display("%s: %0d clocked cycles", what, calibration_cycles);
     if (!keep_cal) @(negedge clk) cal = 1'b0;
     check(code == expected_code, $sformatf("%s: CODE %0d, expected %0d", what, code, expected_code));
     check(cal_fail == expected_fail, $sformatf("%s: CAL_FAIL %0b", what, cal_fail));
@@ -185,12 +200,14 @@ module niakeep_ctrl_tb;
 
     // SLEEP BEFORE CALIBRATION
     @(negedge clk) sleep = 1'b1;
-    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK");
+    `WAIT_FOR(sleep_ack, 100, "SLEEP_ACK");
     check(hold_code == 5'd31 && !cal_fail, "sleep before calibration holds at code 31");
     check(mark_dis - mark_reg == 5, $sformatf("regulator bias wait %0d cycles", mark_dis - mark_reg));
-    @(negedge clk) sleep = 1'b0;
+    check(mark_ack == mark_settled, "SLEEP_ACK with the end of the timed hold");
+    check(timed_edges == 0, $sformatf("%0d CLK edges while the hold timer ran", timed_edges));
+    check(!clk_req, "CLK_REQ low in sleep");
+    #3000 sleep = 1'b0;
     `WAIT_FOR(ready, 100, "READY after wake");
-    check(mark_ack - mark_settled == 100, $sformatf("settle window %0d cycles", mark_ack - mark_settled));
     check(mark_psw - mark_pgh == 20, $sformatf("VDDP wait %0d cycles", mark_psw - mark_pgh));
     check(mark_release - mark_psw == 5, $sformatf("VDDAR wait %0d cycles", mark_release - mark_psw));
     check(mark_ready - mark_release == 1, "READY one cycle after release");
@@ -198,7 +215,8 @@ module niakeep_ctrl_tb;
 
     // CALIBRATION
     calibrate(10, 1'b0, " 15 7 11 9 8 10", "search to 9", 1'b1);
-    check(mark_pgh - mark_settled == 250, $sformatf("settle and trial hold %0d cycles", mark_pgh - mark_settled));
+    check(mark_pgh == mark_settled, "restore starts with the end of the timed hold");
+    check(calibration_cycles <= 260, $sformatf("calibration took %0d clocked cycles", calibration_cycles));
     cycles(20);
     check(!skew_en && cal_done && ready, "CAL held high starts no second calibration");
     @(negedge clk) cal = 1'b0;
@@ -214,22 +232,28 @@ module niakeep_ctrl_tb;
     calibrate(31, 1'b1, " 15 7 11 9 8 10", "confirmation fails");
     canary_hole = -1;
 
-    // DISCHARGE TIMEOUT IN CALIBRATION
+    // NO TRIP BEFORE THE TIMER ENDS
     cmp_dead = 1'b1;
-    calibrate(31, 1'b1, " 15", "discharge timeout");
-    check(mark_settled - mark_dis == 250, $sformatf("discharge timeout after %0d cycles", mark_settled - mark_dis));
+    calibrate(31, 1'b1, " 15", "comparator never trips");
     cmp_dead = 1'b0;
-    calibrate(10, 1'b0, " 15 7 11 9 8 10", "calibration after a timeout");
+    calibrate(10, 1'b0, " 15 7 11 9 8 10", "calibration after a missed trip");
 
-    // SLEEP WITH A STOPPED CLOCK
+    // A CALIBRATION WITH A SHORT TIMER
+    timer_ns = 600;
+    cmp_ns = 300;
+    calibrate(10, 1'b0, " 15 7 11 9 8 10", "short hold timer");
+    timer_ns = 8000;
+    cmp_ns = 2000;
+
+    // SLEEP WITH THE CLOCK STOPPED BY THE CHIP
     write_word(4'd7, 16'h3C3C);
     write_word(4'd12, 16'h0FF0);
     @(negedge clk) sleep = 1'b1;
-    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK");
+    `WAIT_FOR(sleep_ack, 100, "SLEEP_ACK");
     check(hold_code == 5'd10 && dc == 5'd10 && hold && iso && !pgh_en && !psw_en && reg_en && !dis_en,
           "sleep at the calibrated code");
     check(dout == 16'h0000, "DOUT clamped in sleep");
-    @(negedge clk) clock_on = 1'b0;
+    clock_on = 1'b0;
     #5000;
     sleep = 1'b0;
     #15 clock_on = 1'b1;
@@ -239,8 +263,8 @@ module niakeep_ctrl_tb;
 
     // FIRST READ AFTER WAKE
     @(negedge clk) sleep = 1'b1;
-    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK");
-    @(negedge clk);
+    `WAIT_FOR(sleep_ack, 100, "SLEEP_ACK");
+    #2000;
     sleep = 1'b0;
     cs = 1'b1; we = 1'b0; addr = 4'd7;
     `WAIT_FOR(ready, 100, "READY");
@@ -250,32 +274,49 @@ module niakeep_ctrl_tb;
     @(posedge clk);
     check(dout === 16'h3C3C, "first read after wake");
 
-    // DISCHARGE TIMEOUT IN SLEEP
+    // SLEEP WITHDRAWN DURING HOLD ENTRY
+    @(negedge clk) sleep = 1'b1;
+    `WAIT_FOR(timer_run, 20, "TIMER_RUN");
+    #1000 sleep = 1'b0;
+    `WAIT_FOR(ready, 100, "READY after a withdrawn sleep");
+    check(mark_ack < mark_reg, "no SLEEP_ACK for a withdrawn sleep");
+    check(mark_pgh == mark_settled, "restore right after the timer for a withdrawn sleep");
+    read_word(4'd12, 16'h0FF0, "after a withdrawn sleep");
+
+    // SLEEP WITHDRAWN DURING THE BIAS WAIT
+    @(negedge clk) sleep = 1'b1;
+    `WAIT_FOR(reg_en, 4, "REG_EN");
+    @(negedge clk) sleep = 1'b0;
+    `WAIT_FOR(ready, 1000, "READY after sleep withdrawn in the bias wait");
+    check(mark_ack < mark_reg, "no SLEEP_ACK for sleep withdrawn in the bias wait");
+
+    // NO TRIP IN SLEEP
     cmp_dead = 1'b1;
     @(negedge clk) sleep = 1'b1;
-    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK after a timeout");
-    check(cal_fail && code == 5'd10, "timeout in sleep raises CAL_FAIL and keeps CODE");
-    @(negedge clk) sleep = 1'b0;
+    `WAIT_FOR(sleep_ack, 100, "SLEEP_ACK after a missed trip");
+    check(cal_fail && code == 5'd10, "a missed trip in sleep raises CAL_FAIL and keeps CODE");
+    #1000 sleep = 1'b0;
     `WAIT_FOR(ready, 100, "READY");
     cmp_dead = 1'b0;
 
     // SLEEP DURING CALIBRATION
     @(negedge clk) cal = 1'b1;
-    cycles(400);
+    cycles(60);
     @(negedge clk) sleep = 1'b1;
+    check(!cal_done, "SLEEP raised while calibrating");
     while (!cal_done) begin
       @(posedge clk);
       #1 check(!sleep_ack, "SLEEP_ACK during calibration");
     end
     check(code == 5'd10 && !cal_fail, "calibration finished under SLEEP");
     @(negedge clk) cal = 1'b0;
-    `WAIT_FOR(sleep_ack, 1000, "SLEEP_ACK after calibration");
+    `WAIT_FOR(sleep_ack, 100, "SLEEP_ACK after calibration");
 
     // CALIBRATION REQUESTED IN SLEEP
-    @(negedge clk) cal = 1'b1;
-    cycles(50);
+    #100 cal = 1'b1;
+    #1000;
     check(sleep_ack && !skew_en && cal_done, "CAL waits for wake");
-    @(negedge clk) sleep = 1'b0;
+    sleep = 1'b0;
     `WAIT_FOR(skew_en, 200, "calibration after wake");
     check(!cal_done, "CAL_DONE cleared when calibration starts");
     `WAIT_FOR(cal_done, 4000, "CAL_DONE after wake");
@@ -284,11 +325,11 @@ module niakeep_ctrl_tb;
 
     // RESET DURING A HOLD
     @(negedge clk) sleep = 1'b1;
-    `WAIT_FOR(dis_en, 100, "DIS_EN");
+    `WAIT_FOR(timer_run, 100, "TIMER_RUN");
     #3 rst_n = 1'b0;
     #1 count_unknowns();
-    check(code == 5'd31 && pgh_en && psw_en && !hold && !iso && !reg_en && !dis_en && !ready && !sleep_ack,
-          "reset during a hold");
+    check(code == 5'd31 && pgh_en && psw_en && !hold && !iso && !reg_en && !dis_en && !timer_run && !ready &&
+          !sleep_ack, "reset during a hold");
     sleep = 1'b0;
     cycles(2);
     @(negedge clk) rst_n = 1'b1;

@@ -44,7 +44,7 @@ sed 's|\$ROOT/build/rtl/niakeep_ctrl.vvp|./niakeep_ctrl.vvp|' "$root/cells/contr
 
 # RUN AND VERDICT
 ngspice -b run.sp > run.log 2>&1 || true
-grep -E '^(reset|trial|first|second|timeout)_[a-z0-9_]* = ' run.log || true
+grep -E '^(reset|trial|first|second|missed)_[a-z0-9_]* = ' run.log || true
 summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' run.log | tail -n 1 || true)
 if [[ -z $summary ]]; then
   echo "ctrl_cosim: no result, see $run/run.log"

@@ -40,13 +40,19 @@ Rdin13 DIN13 VSS 500
 Rdin14 DIN14 VSS 500
 Rdin15 DIN15 VSS 500
 
-* COMPARATOR STAND-IN
-* CMP rises about 0.25 us after DIS_EN. It stays low from 44 us on, so the second calibration times out.
+* COMPARATOR AND HOLD TIMER STAND-INS
+* CMP rises about 0.25 us after DIS_EN and stays high while DIS_EN is high, as the regulator's trip latch
+* does. It stays low from 44 us on, so the second calibration sees no trip. TIMER_DONE rises about 2.3 us
+* after TIMER_RUN.
 Rdelay DIS_EN dis_delayed 100k
 Cdelay dis_delayed VSS 1p
 Venable cmp_enable 0 PWL(0 1 44u 1 44.1u 0)
 Bcmp cmp_src 0 V = v(cmp_enable) * (v(dis_delayed) > 0.9 * {vdd} ? {vdd} : 0)
 Rcmp cmp_src CMP 500
+Rtimer TIMER_RUN run_delayed 1meg
+Ctimer run_delayed VSS 1p
+Btimer timer_src 0 V = v(run_delayed) > 0.9 * {vdd} ? {vdd} : 0
+Rtimer_out timer_src TIMER_DONE 500
 
 * CANARY ROW STAND-IN
 * Every canary reads back its weak value at codes 9 and above.
@@ -70,10 +76,10 @@ Rdout14 dout_src DOUT14 500
 Rdout15 dout_src DOUT15 500
 
 * CONTROLLER
-Xctrl CLK RST_N CS WE CAL SLEEP CMP ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9
+Xctrl CLK RST_N CS WE CAL SLEEP CMP TIMER_DONE ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9
 + DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11
 + DOUT12 DOUT13 DOUT14 DOUT15 ACC WR CANSEL RA0 RA1 RA2 RA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11
-+ WD12 WD13 WD14 WD15 HOLD ISO PGH_EN PSW_EN REG_EN DIS_EN SKEW_EN DC0 DC1 DC2 DC3 DC4 CODE0 CODE1 CODE2 CODE3
++ WD12 WD13 WD14 WD15 HOLD ISO PGH_EN PSW_EN REG_EN DIS_EN TIMER_RUN SKEW_EN DC0 DC1 DC2 DC3 DC4 CODE0 CODE1 CODE2 CODE3
 + CODE4 READY SLEEP_ACK CAL_DONE CAL_FAIL VDD VSS controller
 
 * CODE PINS AS A NUMBER
@@ -81,7 +87,7 @@ Bcode code_value 0 V = (v(CODE0) > {vdd/2}) + 2 * (v(CODE1) > {vdd/2}) + 4 * (v(
 
 .control
 set num_threads=1
-save VDD code_value dc_value READY CAL_DONE CAL_FAIL DIS_EN PGH_EN PSW_EN SKEW_EN HOLD
+save VDD code_value dc_value READY CAL_DONE CAL_FAIL DIS_EN TIMER_RUN TIMER_DONE PGH_EN PSW_EN SKEW_EN HOLD
 tran 10n 52u
 
 let passed = 0
@@ -169,12 +175,17 @@ else
   let failed = failed + 1
 end
 
-* DISCHARGE TIMEOUT
-let timeout_width = -1
-meas tran timeout_width trig v(DIS_EN) val=$&vmid rise=7 targ v(DIS_EN) val=$&vmid fall=7
-let timeout_us = timeout_width * 1e6
-echo "timeout_us = $&timeout_us"
-if timeout_width > 4.98u & timeout_width < 5.02u
+* MISSED TRIP
+* A hold without a trip lasts as long as one with a trip, because the timer alone ends it.
+let trip_width = -1
+let missed_width = -1
+meas tran trip_width trig v(DIS_EN) val=$&vmid rise=1 targ v(DIS_EN) val=$&vmid fall=1
+meas tran missed_width trig v(DIS_EN) val=$&vmid rise=7 targ v(DIS_EN) val=$&vmid fall=7
+let trip_hold_us = trip_width * 1e6
+let missed_hold_us = missed_width * 1e6
+echo "missed_trip_hold_us = $&missed_hold_us"
+echo "first_trial_hold_us = $&trip_hold_us"
+if trip_width > 2u & abs(missed_width - trip_width) < 25n
   let passed = passed + 1
 else
   let failed = failed + 1
