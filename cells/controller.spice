@@ -15,7 +15,9 @@ Artl [ clk_d rst_n_d cs_d we_d cal_d sleep_d cmp_d timer_done_d addr3_d addr2_d 
 + dc3_q dc2_q dc1_q dc0_q code4_q code3_q code2_q code1_q code0_q ready_q sleep_ack_q cal_done_q cal_fail_q ] rtl
 * A second d_cosim instance in the same run must be Verilator, since libvvp runs one design per process,
 * and must take another irreversible value, or ngspice crashes.
-.model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/niakeep_ctrl.vvp"] delay=200p irreversible=1
+* The outputs follow CLK by 1 ns. With a shorter delay, an output that falls inside a long time step after the
+* clock restarts makes d_cosim cut the step back behind the time it has already run Icarus to.
+.model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/niakeep_ctrl.vvp"] delay=1n irreversible=1
 
 * INPUT BRIDGES
 * The bridges work from the parameter vdd, not from the VDD pin, so the pin must sit at {vdd}.

@@ -25,20 +25,21 @@ outputs of always-on blocks swing between VSS and VDD. Control signals are activ
 | dac | VREF D0 D1 D2 D3 D4 VDAC VDD VSS | res_xhigh_po string, VDAC = 0.30 V + 20 mV x code, code = D4..D0 |
 | error_amp | see cells/error_amp.spice | instantiated by regulator only |
 | comparator | see cells/comparator.spice | instantiated by regulator only |
-| regulator | VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP | header, bias, error amplifier, bleeder, discharge and comparator; the bias runs while REG_EN or SKEW_EN, and NBIAS is the gate of its NMOS bias diode; CMP is high once VDDAR is below VDAC + 40 mV while DIS_EN |
+| regulator | VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP SKA SKB SKC | header, bias, error amplifier, bleeder, discharge and comparator; the bias runs while REG_EN or SKEW_EN, and NBIAS is the gate of its NMOS bias diode; CMP is the trip latched while DIS_EN is high; the header preset carries the leaker load selected on SKA, SKB and SKC |
 | switches | VDD VSS VDDP VDDAR PGH_EN PSW_EN | PGH joins VDDP to VDD while PGH_EN, PSW joins VDDAR to VDD while PSW_EN |
+| hold_timer | START SLEEP SLEEP_ACK DONE CLK_REQ NBIAS VDD VSS | DONE rises a fixed time after START rises and holds until START falls, with the charging current mirrored from NBIAS; no current once DONE or while START is low; CLK_REQ is low while START is high and DONE low, and while SLEEP and SLEEP_ACK are both high |
 
 ## Controller
 
 | Block | Ports, in order | Notes |
 |---|---|---|
-| controller | CLK RST_N CS WE CAL SLEEP CMP ADDR0..ADDR3 DIN0..DIN15 DOUT0..DOUT15 ACC WR CANSEL RA0..RA3 WD0..WD15 HOLD ISO PGH_EN PSW_EN REG_EN DIS_EN SKEW_EN DC0..DC4 CODE0..CODE4 READY SLEEP_ACK CAL_DONE CAL_FAIL VDD VSS | the RTL of rtl/niakeep_ctrl.sv as a d_cosim instance; inputs through ADC bridges, every output through a bridge and a sky130_fd_sc_hd buffer as transistors |
+| controller | CLK RST_N CS WE CAL SLEEP CMP TIMER_DONE ADDR0..ADDR3 DIN0..DIN15 DOUT0..DOUT15 ACC WR CANSEL RA0..RA3 WD0..WD15 HOLD ISO PGH_EN PSW_EN REG_EN DIS_EN TIMER_RUN SKEW_EN DC0..DC4 CODE0..CODE4 READY SLEEP_ACK CAL_DONE CAL_FAIL VDD VSS | the RTL of rtl/niakeep_ctrl.sv as a d_cosim instance; inputs through ADC bridges, every output through a bridge and a sky130_fd_sc_hd buffer as transistors |
 
 ## Top level
 
 | Block | Ports, in order |
 |---|---|
-| niakeep | CLK RST_N CS WE CAL SLEEP SKEW0 SKEW1 ADDR0..ADDR3 DIN0..DIN15 DOUT0..DOUT15 CODE0..CODE4 READY SLEEP_ACK CAL_DONE CAL_FAIL VDD VSS VREF |
+| niakeep | CLK RST_N CS WE CAL SLEEP SKEW0 SKEW1 ADDR0..ADDR3 DIN0..DIN15 DOUT0..DOUT15 CODE0..CODE4 READY SLEEP_ACK CAL_DONE CAL_FAIL CLK_REQ VDD VSS VREF |
 
 The estimated wire loads (bit lines, word lines, VDDAR and VDDP) are placed in niakeep, outside array, so that
 they can be dropped once the array is drawn.
