@@ -5,7 +5,7 @@ CONFIG := signoff/niakeep.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all rtl drivers macro long ci signoff pending test clean
+.PHONY: all rtl drivers macro ci signoff pending test clean
 
 all: rtl drivers build/cells/niakeep_reduced.spice
 
@@ -28,21 +28,9 @@ build/cells/niakeep_reduced.spice: cells/niakeep.spice
 	sed -e 's| array$$| array_reduced|' -e 's|^\.include \(.*\)|.include ../../cells/\1|' $< > $@
 	echo '.include ../../cells/array_reduced.spice' >> $@
 
-# MAIN JOB AND LONG RUNS
-# CI stops the whole-loop testbenches early, so these targets run them through a configuration that raises every
-# time-out a hundredfold. A run of the macro testbench takes hours.
-LONG_CONFIG := build/long.toml
-LONG_BENCHES := search retention wake sleep macro
-
-$(LONG_CONFIG): $(CONFIG)
-	@mkdir -p $(@D)
-	printf 'include = "%s"\nname = "niakeep"\npatience = 100\n' $(CONFIG) > $@
-
-macro: all $(LONG_CONFIG)
-	signoff sim $(LONG_CONFIG) macro --corner tt
-
-long: all $(LONG_CONFIG)
-	for bench in $(LONG_BENCHES); do signoff sim $(LONG_CONFIG) $$bench --corner tt --out build/long/$$bench || exit 1; done
+# MAIN JOB
+macro: all
+	signoff sim $(CONFIG) macro --corner tt
 
 # CI
 signoff: all

@@ -23,7 +23,7 @@ def controller_at(code, folder):
 def main():
     folder = Path(spice_run.os.environ["SIGNOFF_DIR"])
     try:
-        loop_set_mv, code, cal_fail = search.search(folder)
+        loop_set_mv, code, cal_fail, _ = search.search(folder)
         found = spice_run.run(DECK, "retention", {str(CONTROLLER): str(controller_at(code, folder))}, folder)
         bits_correct, vddar_mv = spice_run.need(found, "bits_correct", "vddar_mv")
     except (spice_run.SimulationError, subprocess.CalledProcessError) as error:

@@ -7,7 +7,7 @@ Niakeep canary search on the reduced array, then sleep at the calibrated code
 .control
 set num_threads=1
 set xtrtol=7
-save v(finish) v(abort) v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
+save v(clk) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
 stop when v(finish) > 0.9
 run
 
@@ -31,5 +31,14 @@ echo cal_fail = $&cal_fail
 echo finished = $&finished
 echo end_us = $&end_us
 echo loop_set_mv = $&loop_set_mv
+* RUN COST
+let clock_high = v(clk) gt 0.9
+let points = length(clock_high)
+let last_point = points - 1
+let before_last = points - 2
+let clocked_cycles = mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point
+echo clocked_cycles = $&clocked_cycles
+echo time_points = $&points
+rusage all
 .endc
 .end

@@ -7,7 +7,7 @@ Niakeep sleep current: full array held at the reset code, loop idle
 .control
 set num_threads=1
 set xtrtol=7
-save v(finish) v(abort) v(sleep_ack) v(xdut.vddar) i(vvdd) i(vvref)
+save v(clk) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) i(vvdd) i(vvref)
 stop when v(finish) > 0.9
 run
 
@@ -32,5 +32,14 @@ end
 echo current_ua = $&current_ua
 echo vddar_mv = $&vddar_mv
 echo finished = $&finished
+* RUN COST
+let clock_high = v(clk) gt 0.9
+let points = length(clock_high)
+let last_point = points - 1
+let before_last = points - 2
+let clocked_cycles = mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point
+echo clocked_cycles = $&clocked_cycles
+echo time_points = $&points
+rusage all
 .endc
 .end

@@ -15,26 +15,28 @@ SystemVerilog co-simulated in ngspice through d_cosim and Icarus, and the whole 
  VDD (1.62-1.98 V, always-on)                                VREF (1.2 V)
   |        |            |                                        |
  PGH      PSW        regulator: header <- error amp <- VDAC <- dac (string + tree mux)
-  |VDDP    |              |  bleeder, discharge + comparator        ^ DC[4:0]
-  |        +---- VDDAR ---+                                         |
-  |               |                                                 |
- periphery     array: 16 x 16 bitcells + canary row         controller (SystemVerilog)
- rowdec        BL keepers and WL clamps on HOLD             SAR search, sleep and wake
- timing        canary skew bias on calibration              sequencer, code register
- 16 x column  ---- DOUT (clamped on ISO) ------------------> DOUT pins, canary check
+  |VDDP    |              |  bleeder, discharge, trip latch         ^ DC[4:0]
+  |        +---- VDDAR ---+  header preset, comparator              |
+  |               |                   | NBIAS                       |
+ periphery     array: 16 x 16         +--> hold timer --> CLK_REQ   |
+ rowdec        bitcells + canary row  +--> canary skew bias         |
+ timing        BL keepers, WL clamps                        controller (SystemVerilog)
+ column gates  on HOLD                                      SAR search, sleep and wake
+ 16 x column  ---- DOUT (clamped on ISO) ----------------->  sequencer, code register
 ```
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | 50 MHz clock; it may stop once SLEEP_ACK is high |
+| CLK | in | 50 MHz clock; it may stop while CLK_REQ is low |
+| CLK_REQ | out | low while the hold timer runs and in sleep; CLK must run while it is high |
 | RST_N | in | asynchronous reset, active low; CODE is 31 after reset |
 | CS, WE | in | access request and write enable, sampled at CLK rising |
 | ADDR[3:0], DIN[15:0] | in | word address and write data |
 | DOUT[15:0] | out | read data, valid at the CLK rising edge that ends the read cycle; 0 in sleep |
 | CAL | in | starts a calibration when the macro is idle and CAL has been low since the last one |
-| CAL_DONE, CAL_FAIL | out | calibration finished; no usable code, or a discharge that timed out |
+| CAL_DONE, CAL_FAIL | out | calibration finished; no usable code, or a hold in which the comparator never tripped |
 | CODE[4:0] | out | calibrated code, 0.30 V + 20 mV per step |
 | SLEEP | in | sleep request, a level |
 | SLEEP_ACK, READY | out | in sleep; accesses are accepted |
@@ -47,15 +49,21 @@ same bit lines and holds the array at trial codes. The port order of every block
 ## Operation
 
 A read or write is one CLK cycle. Precharge runs while CLK is high and the word line while CLK is low. A trial
-hold during calibration is a sleep in every respect but the running clock: the periphery header PGH is off, HOLD
+hold during calibration is a sleep in every respect but its length: the periphery header PGH is off, HOLD
 turns the bit-line keepers on and clamps every word line, and the regulator holds VDDAR at the trial code.
 
-| Sequence | CLK cycles |
+The long part of every hold is timed by the always-on hold timer, whose current is mirrored from the same bias
+as the canary leakers, so its length follows their flip time. CLK_REQ is low while the timer runs, and the chip
+around the macro may stop CLK then. The discharge stops at the comparator trip by itself, and the regulator
+latches the trip for the controller, which checks it once the clock runs again.
+
+| Sequence | CLK cycles and timed parts |
 |---|---|
-| hold entry | HOLD, ISO on and PGH off; 5 cycles for the regulator bias; PSW off and discharge on until the comparator trips (250 at most, then CAL_FAIL); settle window of 100 |
+| hold entry | HOLD, ISO on and PGH off; 5 cycles for the regulator bias; PSW off, discharge and hold timer on (CLK_REQ low); the timer covers the discharge, the settling and, in a trial, the canaries' exposure; 2 to 3 cycles after it ends the controller checks the trip |
+| sleep | SLEEP_ACK rises at the end of hold entry if SLEEP is still high, otherwise the macro restores at once; CLK_REQ stays low until SLEEP falls |
 | restore | PGH on and 20 cycles; PSW on and regulator off, 5 cycles; HOLD and ISO off; READY one cycle later |
-| calibration trial | canary row written to its weak value (Q = 1), hold entry at the trial code, 150 cycles (3 us) of hold, restore, canary read; the trial passes when all 16 canaries read 1 |
-| calibration | five bisection trials over codes 0 to 31 find c*, the lowest passing code; a sixth trial confirms c* + 1, which CODE takes; otherwise, or on any discharge timeout, CODE is 31 with CAL_FAIL |
+| calibration trial | canary row written to its weak value (Q = 1), hold entry at the trial code, restore, canary read; the trial passes when all 16 canaries read 1 |
+| calibration | five bisection trials over codes 0 to 31 find c*, the lowest passing code; a sixth trial confirms c* + 1, which CODE takes; otherwise, or when the comparator never trips, CODE is 31 with CAL_FAIL; about 218 clocked cycles in all |
 
 ## Results
 

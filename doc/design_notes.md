@@ -30,6 +30,28 @@ design now.
   continuous models, and a run started beside CI's eight pushed the machine over 24 GB. Long runs are started
   only when CI is not running.
 
+## Clock request and testbenches
+
+- **A calibration cost about 2,400 clocked cycles.** The controller counted every hold in CLK cycles, and each
+  clock edge costs ngspice about 14 time points whether or not anything else moves. The long part of every
+  hold is now timed by the always-on hold timer with CLK stopped, CLK_REQ tells the chip around the macro that
+  the clock may stop, and a calibration takes about 218 clocked cycles.
+- **The testbenches could not follow a clock that stops.** A vector file plays the pins at fixed times, so its
+  schedule cannot line up with a clock that restarts at a time set by the analog timer. The pins now come from
+  an XSPICE d_state machine clocked by the testbench clock, whose states wait for READY, CAL_DONE or the end
+  of the sleep. The testbench clock is a NAND gate fed back on itself and enabled by CLK_REQ, so it costs no
+  time points while it is stopped.
+- **d_state rejected its state file.** It reads each line into 200 characters, so a long comment line was read
+  in two pieces and the second piece failed to parse. The generator keeps every line below 200 characters and
+  checks it.
+- **The logic bench waited forever for SLEEP_ACK.** It tested the flag at the clock edge that set it, before
+  the update, and the clock then stopped because the macro was asleep. The bench samples 1 ns after each edge.
+- **ngspice reported time reversal in the Icarus co-simulation after each clock restart.** With the clock
+  stopped the time step grows to 10 ns, and a controller output that fell inside such a step made d_cosim cut
+  the step back behind the time to which it had already run Icarus. The controller outputs now follow CLK by
+  1 ns, which is longer than the steps around a clock edge, so d_cosim never has to cut a step back (wake at tt,
+  0 reversals against 2 with 200 ps).
+
 ## Array and canary row
 
 - **A pull-up of L = 0.5 um or more left the 6T cell without two stable states at 0.6 V.** pfet_01v8 has a
