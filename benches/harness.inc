@@ -15,11 +15,12 @@ ahandshake [start CLK_REQ READY CAL_DONE SLEEP_ACK] [d_start d_request d_ready d
 
 * CLOCK
 * A NAND gate fed back on itself runs at 50 MHz while CLK_REQ is high and stops with CLK high while it is low.
-* The clock then costs no time points while the macro holds, as the chip around it may stop it.
+* The clock then costs no time points while the macro holds, as the chip around it may stop it. The gate's
+* delay is inertial, so a clock that stops right after a rising edge leaves no short low pulse behind.
 arun [d_start d_request] d_run run_gate
 .model run_gate d_and rise_delay=1p fall_delay=1p
 aclock [d_clock d_run] d_clock clock_gate
-.model clock_gate d_nand rise_delay=10n fall_delay=10n
+.model clock_gate d_nand rise_delay=10n fall_delay=10n inertial_delay=true
 aclock_b d_clock d_clock_b clock_inverter
 .model clock_inverter d_inverter rise_delay=1p fall_delay=1p
 aclock_pin [d_clock] [clk_source] pin_out

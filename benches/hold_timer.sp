@@ -71,8 +71,15 @@ xackdly ack_rc 0 0 vdd vdd ack_late sky130_fd_sc_hd__buf_1
 xsleepgate ack_late sleep_arm 0 0 vdd vdd sleep_in sky130_fd_sc_hd__and2b_1
 xsleepbuf sleep_in 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 
+* The first hold is a calibration trial (CAL high until the first DONE), the second a sleep entry.
+xcalbuf ended_b 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+
 * DUT
-xtimer start sleep sleep_ack done clk_req nbias vdd_timer 0 hold_timer
+xtimer start cal sleep sleep_ack done clk_req nbias vdd_timer 0 hold_timer
+
+* A second timer sees every hold as a sleep entry whose request is already withdrawn, so its clock
+* request must stay high throughout.
+xwithdrawn start 0 0 0 done_withdrawn clk_req_withdrawn nbias vdd 0 hold_timer
 
 * LOADS
 * DONE goes into the controller's input bridge (the buf_1 above stands for it), CLK_REQ into one
@@ -85,7 +92,7 @@ cclkreq clk_req 0 5f
 set num_threads=1
 * Gear, because trapezoidal ringing on the long steps spoils the idle-current average
 option method=gear
-save vdd start done sleep sleep_ack clk_req nbias vtimer#branch
+save vdd start done sleep sleep_ack clk_req clk_req_withdrawn nbias vtimer#branch
 
 * 40 us leaves room for two holds of up to 15 us each
 tran 10n 40u
@@ -106,8 +113,8 @@ let timer_us = (t_done1 - t_start1) * 1e6
 let timer2_us = (t_done2 - t_start2) * 1e6
 
 * CLOCK REQUEST
-* after power-up, running, done, gap, running with SLEEP high, done before SLEEP_ACK, sleep with
-* SLEEP_ACK, SLEEP low with SLEEP_ACK high
+* after power-up, running in a trial with SLEEP low and then high, done, gap, running in a sleep entry,
+* done before SLEEP_ACK, sleep with SLEEP_ACK, SLEEP low with SLEEP_ACK high, and a withdrawn sleep entry
 let t_run1_from = t_start1 + 20n
 let t_run1_to = t_done1 - 5n
 let t_done1_at = t_done1 + 20n
@@ -126,8 +133,10 @@ meas tran cr_run2 max v(clk_req) from=$&t_run2_from to=$&t_run2_to
 meas tran cr_done2 find v(clk_req) at=$&t_done2_at
 meas tran cr_sleep max v(clk_req) from=$&t_ack_from to=$&t_ack_to
 meas tran cr_wake min v(clk_req) from=$&t_wake_from to=40u
+meas tran cr_withdrawn min v(clk_req_withdrawn) from=2.5u to=40u
 let clk_req_errors = (cr_powerup lt high) + (cr_run1 gt low) + (cr_done1 lt high) + (cr_gap lt high)
 let clk_req_errors = clk_req_errors + (cr_run2 gt low) + (cr_done2 lt high) + (cr_sleep gt low) + (cr_wake lt high)
+let clk_req_errors = clk_req_errors + (cr_withdrawn lt high)
 
 * DONE
 * below half of VDD while VDD comes up and until START, low in the gap, high through sleep

@@ -1,4 +1,4 @@
-.subckt hold_timer START SLEEP SLEEP_ACK DONE CLK_REQ NBIAS VDD VSS
+.subckt hold_timer START CAL SLEEP SLEEP_ACK DONE CLK_REQ NBIAS VDD VSS
 
 * INPUT
 * Logic PMOS are hvt throughout. Off, a pfet_01v8 of 0.84/0.15 leaks about 21 nA at ff_hot and the
@@ -76,12 +76,17 @@ xdop DONE trip_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=
 xdon DONE trip_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CLOCK REQUEST
-* CLK_REQ = not (run or (SLEEP and SLEEP_ACK))
+* CLK_REQ = not (run and (CAL or SLEEP) or SLEEP and SLEEP_ACK). A sleep entry whose request is withdrawn
+* gets its clock back at once, so the controller can restore without waiting for the timer.
 xcrp1 cr_mid SLEEP VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcrp2 cr_mid SLEEP_ACK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcrp3 CLK_REQ run cr_mid VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcrp4 cr_cal CAL cr_mid VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcrp5 CLK_REQ SLEEP cr_cal VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcrn1 CLK_REQ SLEEP cr_nmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcrn2 cr_nmid SLEEP_ACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcrn3 CLK_REQ run VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrn3 CLK_REQ run cr_run VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrn4 cr_run CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrn5 cr_run SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends hold_timer

@@ -17,7 +17,7 @@ Xswitches VDD VSS VDDP VDDAR PGH_EN PSW_EN switches
 Xdac VREF DC0 DC1 DC2 DC3 DC4 VDAC VDD VSS dac
 Xregulator VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP SKA SKB SKC regulator
 Xskew NBIAS SKEW_EN SKEW0 SKEW1 SKA SKB SKC VDD VSS skew_bias
-Xtimer TIMER_RUN SLEEP SLEEP_ACK TIMER_DONE CLK_REQ NBIAS VDD VSS hold_timer
+Xtimer TIMER_RUN SKEW_EN SLEEP SLEEP_ACK TIMER_DONE CLK_REQ NBIAS VDD VSS hold_timer
 
 * ARRAY
 Xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

@@ -175,8 +175,14 @@ module niakeep_ctrl #(
         end
 
         // HOLD ENTRY
+        // A sleep request withdrawn during entry restores at once. The hold timer gives the clock back as
+        // soon as SLEEP falls outside calibration.
         BIAS:
-          if (count == BIAS_WAIT - 8'd1) begin
+          if (!calibrating && !SLEEP) begin
+            PGH_EN <= 1'b1;
+            count  <= '0;
+            state  <= VDDP_UP;
+          end else if (count == BIAS_WAIT - 8'd1) begin
             PSW_EN    <= 1'b0;
             DIS_EN    <= 1'b1;
             TIMER_RUN <= 1'b1;
@@ -186,7 +192,13 @@ module niakeep_ctrl #(
         // CLK may stop until the timer ends. The regulator has latched CMP at the trip by then, so a low
         // CMP means that the discharge never reached the code.
         TIMED:
-          if (done_sync) begin
+          if (!calibrating && !SLEEP) begin
+            DIS_EN    <= 1'b0;
+            TIMER_RUN <= 1'b0;
+            PGH_EN    <= 1'b1;
+            count     <= '0;
+            state     <= VDDP_UP;
+          end else if (done_sync) begin
             DIS_EN    <= 1'b0;
             TIMER_RUN <= 1'b0;
             count     <= '0;
@@ -195,12 +207,9 @@ module niakeep_ctrl #(
               aborted <= !cmp_sync;
               PGH_EN  <= 1'b1;
               state   <= VDDP_UP;
-            end else if (SLEEP) begin
+            end else begin
               SLEEP_ACK <= 1'b1;
               state     <= ASLEEP;
-            end else begin
-              PGH_EN <= 1'b1;
-              state  <= VDDP_UP;
             end
           end
 

@@ -28,7 +28,7 @@ module niakeep_ctrl_tb;
 
   // GATED CLOCK
   // The clock stops high while CLK_REQ is low, as the chip around the macro may do.
-  wire clk_req = !((timer_run && !timer_done) || (sleep && sleep_ack));
+  wire clk_req = !((timer_run && !timer_done && (skew_en || sleep)) || (sleep && sleep_ack));
   always #10 if (clock_on && (clk_req || !clk)) clk = ~clk;
 
   int failures = 0;
@@ -133,6 +133,7 @@ module niakeep_ctrl_tb;
   endtask
 
   int calibration_cycles;
+  realtime withdrawn_at;
 
   // Runs one calibration and checks its code, its flags and the codes of its trials.
   task automatic calibrate(input int expected_code, input bit expected_fail, input string expected_trials,
@@ -278,9 +279,11 @@ module niakeep_ctrl_tb;
     @(negedge clk) sleep = 1'b1;
     `WAIT_FOR(timer_run, 20, "TIMER_RUN");
     #1000 sleep = 1'b0;
+    withdrawn_at = $realtime;
     `WAIT_FOR(ready, 100, "READY after a withdrawn sleep");
     check(mark_ack < mark_reg, "no SLEEP_ACK for a withdrawn sleep");
-    check(mark_pgh == mark_settled, "restore right after the timer for a withdrawn sleep");
+    check(mark_pgh == mark_settled, "restore starts as DIS_EN falls for a withdrawn sleep");
+    check($realtime - withdrawn_at < 700, $sformatf("READY %0t after a withdrawn sleep", $realtime - withdrawn_at));
     read_word(4'd12, 16'h0FF0, "after a withdrawn sleep");
 
     // SLEEP WITHDRAWN DURING THE BIAS WAIT
