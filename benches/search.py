@@ -11,18 +11,19 @@ DECK = Path(__file__).with_name("search.sp")
 def search(folder=None):
     found = spice_run.run(DECK, "search", folder=folder)
     loop_set_mv, code, cal_fail = spice_run.need(found, "loop_set_mv", "code", "cal_fail")
-    return loop_set_mv, int(code), int(cal_fail), spice_run.need(found, "clocked_cycles", "time_points")
+    return loop_set_mv, int(code), int(cal_fail), spice_run.need(found, "exposure_us", "clocked_cycles", "time_points")
 
 
 def main():
     try:
-        loop_set_mv, code, cal_fail, (cycles, points) = search()
+        loop_set_mv, code, cal_fail, (exposure_us, cycles, points) = search()
     except spice_run.SimulationError as error:
         print(f"search: {error}", file=sys.stderr)
         return 1
     print(f"loop_set_mv = {loop_set_mv:.2f}")
     print(f"code = {code}")
     print(f"cal_fail = {cal_fail}")
+    print(f"exposure_us = {exposure_us:.3f}")
     print(f"clocked_cycles = {cycles:.0f}")
     print(f"time_points = {points:.0f}")
     return 0

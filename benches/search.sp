@@ -7,7 +7,7 @@ Niakeep canary search on the reduced array, then sleep at the calibrated code
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
+save v(clk) v(finish) v(abort) v(sleep_ack) v(cal_done) v(xdut.timer_run) v(xdut.timer_done) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
 stop when v(finish) > 0.9
 run
 
@@ -26,6 +26,62 @@ if finished
   meas tran vddar_sleep avg v(xdut.vddar) from=$&window_start to=$&window_end
   let loop_set_mv = vddar_sleep * 1000
 end
+* CANARY EXPOSURE
+* In each trial the canaries are exposed from the time VDDAR last enters the band from 10 mV below to 5 mV
+* above the trial code until the hold timer ends. A trial that ends outside the band exposes them for 0 us.
+let exposure_us = 0
+let trials = 0
+if finished
+  meas tran calibrated when v(cal_done)=0.9 rise=1
+  let exposure_us = 1e6
+  let run_high = v(xdut.timer_run) gt 0.9
+  let run_last = length(run_high) - 1
+  let run_before = length(run_high) - 2
+  let holds = mean((run_high[1,run_last] - run_high[0,run_before]) gt 0.5) * run_last
+  let trial = 1
+  while trial le holds
+    meas tran run_at when v(xdut.timer_run)=0.9 rise=$&trial
+    if run_at lt calibrated
+      meas tran done_at when v(xdut.timer_done)=0.9 rise=1 from=$&run_at
+      let trials = trials + 1
+      meas tran dc0 find v(xdut.dc0) at=$&done_at
+      meas tran dc1 find v(xdut.dc1) at=$&done_at
+      meas tran dc2 find v(xdut.dc2) at=$&done_at
+      meas tran dc3 find v(xdut.dc3) at=$&done_at
+      meas tran dc4 find v(xdut.dc4) at=$&done_at
+      let trial_code = (dc0 gt 0.9) + 2*(dc1 gt 0.9) + 4*(dc2 gt 0.9) + 8*(dc3 gt 0.9) + 16*(dc4 gt 0.9)
+      let low_edge = 0.29 + 0.02 * trial_code
+      let high_edge = 0.305 + 0.02 * trial_code
+      meas tran at_done find v(xdut.vddar) at=$&done_at
+      let entered = run_at
+      meas tran lowest min v(xdut.vddar) from=$&run_at to=$&done_at
+      if lowest lt low_edge
+        meas tran low_cross when v(xdut.vddar)=$&low_edge cross=last from=$&run_at to=$&done_at
+        let entered = low_cross
+      end
+      if lowest lt high_edge
+        meas tran high_cross when v(xdut.vddar)=$&high_edge cross=last from=$&run_at to=$&done_at
+        if high_cross gt entered
+          let entered = high_cross
+        end
+      end
+      let exposed = (done_at - entered) * 1e6
+      if at_done lt low_edge
+        let exposed = 0
+      end
+      if at_done gt high_edge
+        let exposed = 0
+      end
+      echo trial $&trials code $&trial_code: exposure $&exposed us
+      if exposed lt exposure_us
+        let exposure_us = exposed
+      end
+    end
+    let trial = trial + 1
+  end
+end
+echo exposure_us = $&exposure_us
+echo trials = $&trials
 echo code = $&code
 echo cal_fail = $&cal_fail
 echo finished = $&finished
