@@ -7,7 +7,7 @@ Niakeep canary search on the reduced array, then sleep at the calibrated code
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(finish) v(abort) v(sleep_ack) v(cal_done) v(xdut.timer_run) v(xdut.timer_done) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
+save v(clk) v(finish) v(abort) v(sleep_ack) v(cal_done) v(xdut.timer_run) v(xdut.timer_done) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.vddar) v(xdut.xarray.xcanary0.q) v(xdut.xarray.xcanary1.q) v(xdut.xarray.xcanary2.q) v(xdut.xarray.xcanary3.q) v(xdut.xarray.xcanary4.q) v(xdut.xarray.xcanary5.q) v(xdut.xarray.xcanary6.q) v(xdut.xarray.xcanary7.q) v(xdut.xarray.xcanary8.q) v(xdut.xarray.xcanary9.q) v(xdut.xarray.xcanary10.q) v(xdut.xarray.xcanary11.q) v(xdut.xarray.xcanary12.q) v(xdut.xarray.xcanary13.q) v(xdut.xarray.xcanary14.q) v(xdut.xarray.xcanary15.q) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
 stop when v(finish) > 0.9
 run
 
@@ -28,12 +28,16 @@ if finished
 end
 * CANARY EXPOSURE
 * In each trial the canaries are exposed from the time VDDAR last enters the band from 10 mV below to 5 mV
-* above the trial code until the hold timer ends. A trial that ends outside the band exposes them for 0 us.
+* above the trial code until the first canary flips or the hold timer ends. exposure_us is the shortest
+* exposure of the trials in which no canary flipped. A trial whose VDDAR is outside the band when its
+* exposure ends, or whose first canary flips before VDDAR enters the band, is a band miss.
 let exposure_us = 0
+let band_misses = 6
 let trials = 0
 if finished
   meas tran calibrated when v(cal_done)=0.9 rise=1
   let exposure_us = 1e6
+  let band_misses = 0
   let run_high = v(xdut.timer_run) gt 0.9
   let run_last = length(run_high) - 1
   let run_before = length(run_high) - 2
@@ -52,35 +56,52 @@ if finished
       let trial_code = (dc0 gt 0.9) + 2*(dc1 gt 0.9) + 4*(dc2 gt 0.9) + 8*(dc3 gt 0.9) + 16*(dc4 gt 0.9)
       let low_edge = 0.29 + 0.02 * trial_code
       let high_edge = 0.305 + 0.02 * trial_code
-      meas tran at_done find v(xdut.vddar) at=$&done_at
+      let ended = done_at
+      foreach canary xdut.xarray.xcanary0.q xdut.xarray.xcanary1.q xdut.xarray.xcanary2.q xdut.xarray.xcanary3.q xdut.xarray.xcanary4.q xdut.xarray.xcanary5.q xdut.xarray.xcanary6.q xdut.xarray.xcanary7.q xdut.xarray.xcanary8.q xdut.xarray.xcanary9.q xdut.xarray.xcanary10.q xdut.xarray.xcanary11.q xdut.xarray.xcanary12.q xdut.xarray.xcanary13.q xdut.xarray.xcanary14.q xdut.xarray.xcanary15.q
+        meas tran q_low min v($canary) from=$&run_at to=$&done_at
+        if q_low lt 0.15
+          meas tran flipped_at when v($canary)=0.15 fall=1 from=$&run_at to=$&done_at
+          if flipped_at lt ended
+            let ended = flipped_at
+          end
+        end
+      end
+      meas tran at_done find v(xdut.vddar) at=$&ended
       let entered = run_at
-      meas tran lowest min v(xdut.vddar) from=$&run_at to=$&done_at
+      meas tran lowest min v(xdut.vddar) from=$&run_at to=$&ended
       if lowest lt low_edge
-        meas tran low_cross when v(xdut.vddar)=$&low_edge cross=last from=$&run_at to=$&done_at
+        meas tran low_cross when v(xdut.vddar)=$&low_edge cross=last from=$&run_at to=$&ended
         let entered = low_cross
       end
       if lowest lt high_edge
-        meas tran high_cross when v(xdut.vddar)=$&high_edge cross=last from=$&run_at to=$&done_at
+        meas tran high_cross when v(xdut.vddar)=$&high_edge cross=last from=$&run_at to=$&ended
         if high_cross gt entered
           let entered = high_cross
         end
       end
-      let exposed = (done_at - entered) * 1e6
+      let exposed = (ended - entered) * 1e6
       if at_done lt low_edge
         let exposed = 0
       end
       if at_done gt high_edge
         let exposed = 0
       end
-      echo trial $&trials code $&trial_code: exposure $&exposed us
-      if exposed lt exposure_us
-        let exposure_us = exposed
+      if exposed le 0
+        let band_misses = band_misses + 1
+      end
+      let flip_us = (ended - run_at) * 1e6
+      echo trial $&trials code $&trial_code: exposure $&exposed us, ended $&flip_us us into the hold
+      if ended ge done_at
+        if exposed lt exposure_us
+          let exposure_us = exposed
+        end
       end
     end
     let trial = trial + 1
   end
 end
 echo exposure_us = $&exposure_us
+echo band_misses = $&band_misses
 echo trials = $&trials
 echo code = $&code
 echo cal_fail = $&cal_fail
