@@ -29,8 +29,9 @@ end
 * CANARY EXPOSURE
 * In each trial the canaries are exposed from the time VDDAR last enters the band from 10 mV below to 5 mV
 * above the trial code until the first canary flips or the hold timer ends. exposure_us is the shortest
-* exposure of the trials in which no canary flipped. A trial whose VDDAR is outside the band when its
-* exposure ends, or whose first canary flips before VDDAR enters the band, is a band miss.
+* exposure of the trials in which no canary flipped. A band miss is a trial in which no canary flipped but
+* VDDAR ended outside the band, or in which a canary flipped after VDDAR had fallen below the band. A canary
+* that flips while VDDAR is still above the band has failed above the code, which is no miss.
 let exposure_us = 0
 let band_misses = 6
 let trials = 0
@@ -86,8 +87,14 @@ if finished
       if at_done gt high_edge
         let exposed = 0
       end
-      if exposed le 0
-        let band_misses = band_misses + 1
+      if ended ge done_at
+        if exposed le 0
+          let band_misses = band_misses + 1
+        end
+      else
+        if lowest lt low_edge
+          let band_misses = band_misses + 1
+        end
       end
       let flip_us = (ended - run_at) * 1e6
       echo trial $&trials code $&trial_code: exposure $&exposed us, ended $&flip_us us into the hold
