@@ -2,12 +2,31 @@
 
 .include ../cells/canary_cell.spice
 .include ../cells/skew_bias.spice
+.include ../cells/dac.spice
+.include ../cells/error_amp.spice
+.include ../cells/comparator.spice
+.include ../cells/regulator.spice
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vdd vdd 0 {vdd}
-vref vref 0 {vref}
-xrbias vref nbias 0 sky130_fd_pr__res_xhigh_po_0p35 l=1000
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvref vref_source 0 {vref}
+rvref vref_source vref 1k
+cvref vref 0 1p
+
+* LEAKER BIAS FROM THE REGULATOR
+* The leakers mirror the regulator's own NBIAS, with SKEW_EN high as in a calibration and REG_EN and
+* DIS_EN low. The regulator's VDDAR port sits on the ramped supply as in the macro, and the ramp
+* source takes up whatever the regulator passes into it.
+vlow low_source 0 0
+rreg_en low_source reg_en 1k
+rdis_en low_source dis_en 1k
+rcode0 low_source d0 1k
+rcode1 low_source d1 1k
+rcode2 low_source d2 1k
+rcode3 low_source d3 1k
+rcode4 low_source d4 1k
+xdac vref d0 d1 d2 d3 d4 vdac vdd 0 dac
+xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp ska skb skc regulator
 
 * SKEW SELECT
 vsel0 sel0 0 0
@@ -36,6 +55,7 @@ rflag canary_lost 0 1
 
 .control
 * Sparse 1.3 replaces KLU, which stalls on the slow ramp.
+set num_threads=1
 option noinit method=gear sparse
 save vddar canary_lost
 let static_fail = 0 * vector(4)

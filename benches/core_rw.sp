@@ -4,6 +4,7 @@
 .include ../cells/canary_cell.spice
 .include ../cells/array.spice
 .include ../cells/column.spice
+.include ../cells/column_gate.spice
 .include ../cells/rowdec.spice
 .include ../cells/timing.spice
 
@@ -66,23 +67,24 @@ xbuf_cansel low_src 0 0 vdd vdd cansel sky130_fd_sc_hd__buf_2
 
 * PERIPHERY
 xtiming clk acc wr hold pre_b wl_en sae wen vddp vdd 0 timing
+xgate pre_b wen sae hold pre_gate wen_gate iso_gate hold_b vdd 0 column_gate
 xrowdec a0 a1 a2 a3 cansel wl_en hold wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlc vddp vdd 0 rowdec
-xcol0 bl0 blb0 din0 dout0 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol1 bl1 blb1 din1 dout1 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol2 bl2 blb2 din2 dout2 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol3 bl3 blb3 din3 dout3 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol4 bl4 blb4 din4 dout4 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol5 bl5 blb5 din5 dout5 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol6 bl6 blb6 din6 dout6 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol7 bl7 blb7 din7 dout7 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol8 bl8 blb8 din8 dout8 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol9 bl9 blb9 din9 dout9 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol10 bl10 blb10 din10 dout10 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol11 bl11 blb11 din11 dout11 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol12 bl12 blb12 din12 dout12 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol13 bl13 blb13 din13 dout13 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol14 bl14 blb14 din14 dout14 pre_b wen sae hold iso vddp vddar vdd 0 column
-xcol15 bl15 blb15 din15 dout15 pre_b wen sae hold iso vddp vddar vdd 0 column
+xcol0 bl0 blb0 din0 dout0 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol1 bl1 blb1 din1 dout1 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol2 bl2 blb2 din2 dout2 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol3 bl3 blb3 din3 dout3 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol4 bl4 blb4 din4 dout4 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol5 bl5 blb5 din5 dout5 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol6 bl6 blb6 din6 dout6 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol7 bl7 blb7 din7 dout7 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol8 bl8 blb8 din8 dout8 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol9 bl9 blb9 din9 dout9 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol10 bl10 blb10 din10 dout10 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol11 bl11 blb11 din11 dout11 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol12 bl12 blb12 din12 dout12 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol13 bl13 blb13 din13 dout13 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol14 bl14 blb14 din14 dout14 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
+xcol15 bl15 blb15 din15 dout15 pre_gate wen_gate sae iso_gate hold_b iso vddp vddar vdd 0 column
 
 * ARRAY AND WIRE LOADS
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
@@ -138,6 +140,10 @@ cwl13 wl13 0 20f
 cwl14 wl14 0 20f
 cwl15 wl15 0 20f
 cwlc wlc 0 20f
+cpre_gate pre_gate 0 40f
+cwen_gate wen_gate 0 40f
+ciso_gate iso_gate 0 40f
+chold_b hold_b 0 40f
 
 * DOUT LOADS
 xload0 dout0 0 0 vdd vdd dout0_b sky130_fd_sc_hd__inv_1
@@ -158,6 +164,7 @@ xload14 dout14 0 0 vdd vdd dout14_b sky130_fd_sc_hd__inv_1
 xload15 dout15 0 0 vdd vdd dout15_b sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 option noinit sparse
 save vdd clk sae wl0 xarr.xw0b0.q xarr.xw0b0.qb dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 tran 0.25n 347.0n

@@ -1,38 +1,16 @@
-.subckt column BL BLB DIN DOUT PRE_B WEN SAE HOLD ISO VDDP VDDAR VDD VSS
-
-* HOLD GATING ON VDD
-* Minimum-width gates, sized up only where they drive the precharge, isolation and pass gates.
-xhold_inv_p hold_b HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhold_inv_n hold_b HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre_nor_pa pre_nor_mid PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpre_nor_pb pre_n HOLD pre_nor_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpre_nor_na pre_n PRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre_nor_nb pre_n HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre_inv_p pre_gate pre_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpre_inv_n pre_gate pre_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xiso_nor_pa iso_nor_mid SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xiso_nor_pb iso_n HOLD iso_nor_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xiso_nor_na iso_n SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xiso_nor_nb iso_n HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xiso_inv_p iso_gate iso_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xiso_inv_n iso_gate iso_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwen_inv_p wen_b WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwen_inv_n wen_b WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwen_nor_pa wen_nor_mid wen_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xwen_nor_pb wen_gate HOLD wen_nor_mid VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xwen_nor_na wen_gate wen_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwen_nor_nb wen_gate HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.subckt column BL BLB DIN DOUT PRE_GATE WEN_GATE SAE ISO_GATE HOLD_B ISO VDDP VDDAR VDD VSS
 
 * PRECHARGE AND EQUALISER
-* The n-wells sit on VDD so that a collapsed VDDP never forward-biases a
-* drain junction on a held bit line.
-xpre_bl BL pre_gate VDDP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores the bit line within 5 ns at ss_cold
-xpre_blb BLB pre_gate VDDP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xeq BL pre_gate BLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PRE_GATE, WEN_GATE, ISO_GATE and HOLD_B come from the shared column_gate on VDD, which keeps
+* precharge, write and isolation off in HOLD while VDDP is down. The n-wells sit on VDD so that a
+* collapsed VDDP never forward-biases a drain junction on a held bit line.
+xpre_bl BL PRE_GATE VDDP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores the bit line within 5 ns at ss_cold
+xpre_blb BLB PRE_GATE VDDP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xeq BL PRE_GATE BLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BIT-LINE KEEPERS
-xkeep_bl BL hold_b VDDAR VDDAR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds against cell and junction leakage
-xkeep_blb BLB hold_b VDDAR VDDAR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_bl BL HOLD_B VDDAR VDDAR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds against cell and junction leakage
+xkeep_blb BLB HOLD_B VDDAR VDDAR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WRITE DRIVER
 * Driver inverters match the pass gates so that the low side reaches 0 V.
@@ -42,20 +20,20 @@ xdrv_bl_p drive_bl din_b VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xdrv_bl_n drive_bl din_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv_blb_p drive_blb DIN VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv_blb_n drive_blb DIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpass_bl BL wen_gate drive_bl VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls a full bit line low within 1 ns
-xpass_blb BLB wen_gate drive_blb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpass_bl BL WEN_GATE drive_bl VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls a full bit line low within 1 ns
+xpass_blb BLB WEN_GATE drive_blb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ISOLATION AND SENSE AMPLIFIER
-xiso_bl sense iso_gate BL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xiso_blb sense_b iso_gate BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiso_bl sense ISO_GATE BL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiso_blb sense_b ISO_GATE BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsa_nl sense sense_b tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long pair keeps the offset near 10 mV at 1 sigma
 xsa_nr sense_b sense tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsa_pl sense sense_b VDDP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsa_pr sense_b sense VDDP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The latch fires two stages after the isolation gate has risen, so it never
 * pulls on a bit line through a half-open isolation device.
-xfire_inv1_p fire_b iso_gate VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfire_inv1_n fire_b iso_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfire_inv1_p fire_b ISO_GATE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfire_inv1_n fire_b ISO_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfire_inv2_p fire fire_b VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfire_inv2_n fire fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsa_tail tail fire VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -85,7 +63,7 @@ xlatch_qb_nb latch_qb_mid data VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 
 * DOUT CLAMP ON VDD
 xdout_nor_pa dout_nor_mid data_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the controller input and its wire
-xdout_nor_pb DOUT ISO dout_nor_mid VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xdout_nor_pb DOUT ISO dout_nor_mid VDD sky130_fd_pr__pfet_01v8_hvt w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ HVT, off in sleep; half as wide again for the DOUT rise
 xdout_nor_na DOUT data_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdout_nor_nb DOUT ISO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

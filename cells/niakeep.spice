@@ -96,6 +96,10 @@ Cwl13 WL13 VSS 10f
 Cwl14 WL14 VSS 10f
 Cwl15 WL15 VSS 10f
 Cwlc WLC VSS 10f
+Cpre_gate PRE_GATE VSS 20f
+Cwen_gate WEN_GATE VSS 20f
+Ciso_gate ISO_GATE VSS 20f
+Chold_b HOLD_B VSS 20f
 Cvddar VDDAR VSS 200f
 Cvddp VDDP VSS 500f
 .ends

@@ -14,7 +14,8 @@ outputs of always-on blocks swing between VSS and VDD. Control signals are activ
 | skew_bias | NBIAS SKEW_EN SKEW0 SKEW1 SKA SKB SKC VDD VSS | drives SKA to NBIAS while SKEW_EN, SKB while SKEW_EN and SKEW0, SKC while SKEW_EN and SKEW1; a line that is off is held at VSS, so 1, 3, 5 or 7 units are on |
 | array | BL0..BL15 BLB0..BLB15 WL0..WL15 WLC VDDAR VSS SKA SKB SKC | 16 rows of bitcells (row r is word r, column i is bit i) and the canary row on WLC, on the same bit lines |
 | array_reduced | same ports as array | the canary row, word 0 in full and column 0 in full; the search and wake testbenches use it |
-| column | BL BLB DIN DOUT PRE_B WEN SAE HOLD ISO VDDP VDDAR VDD VSS | precharge and equaliser, write driver, latch sense amplifier behind isolation, output latch, BL keepers (on in HOLD), DOUT clamp to 0 on ISO |
+| column | BL BLB DIN DOUT PRE_GATE WEN_GATE SAE ISO_GATE HOLD_B ISO VDDP VDDAR VDD VSS | precharge and equaliser while PRE_GATE is low, write driver while WEN_GATE, latch sense amplifier behind isolation that is open while ISO_GATE is low and fires from ISO_GATE, output latch on SAE, BL keepers on while HOLD_B is low, DOUT clamp to 0 on ISO |
+| column_gate | PRE_B WEN SAE HOLD PRE_GATE WEN_GATE ISO_GATE HOLD_B VDD VSS | one for the 16 columns, on VDD: PRE_GATE = PRE_B or HOLD, ISO_GATE = SAE or HOLD, WEN_GATE = WEN and not HOLD, HOLD_B = not HOLD; every PMOS that is off in HOLD is HVT |
 | rowdec | A0 A1 A2 A3 CANSEL WL_EN HOLD WL0..WL15 WLC VDDP VDD VSS | WL of the addressed row, or WLC when CANSEL, high while WL_EN; every WL and WLC clamped to VSS in HOLD |
 | timing | CLK ACC WR HOLD PRE_B WL_EN SAE WEN VDDP VDD VSS | precharge while CLK is high; WL_EN while CLK is low in an access cycle (ACC); SAE after an inverter delay in a read; WEN in a write (WR) |
 
