@@ -1,14 +1,30 @@
-hold: hold entry from VDD through discharge, comparator trip and settling at codes 0 and 31
+hold: hold entry from VDD through discharge, latched trip and settling, in sleep and in calibration trials
 .include ../cells/dac.spice
 .include ../cells/error_amp.spice
 .include ../cells/comparator.spice
 .include ../cells/regulator.spice
 .include ../cells/switches.spice
+.include ../cells/skew_bias.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vref vref_pin 0 {vref}
 rref vref_pin vref 10
+
+* The poly strings are given their values. The DAC string has false operating points with taps
+* outside the reference, which gmin stepping can land on, and the bias string overflowed a power in
+* the resistor model during direct Newton.
+.nodeset v(xreg.rb1)={vref*7/8} v(xreg.rb2)={vref*3/4} v(xreg.rb3)={vref*5/8} v(nbias)={vref/2}
+.nodeset v(xdac.tap1)={vref*1/60} v(xdac.tap2)={vref*2/60} v(xdac.tap3)={vref*3/60} v(xdac.tap4)={vref*4/60} v(xdac.tap5)={vref*5/60} v(xdac.tap6)={vref*6/60}
+.nodeset v(xdac.tap7)={vref*7/60} v(xdac.tap8)={vref*8/60} v(xdac.tap9)={vref*9/60} v(xdac.tap10)={vref*10/60} v(xdac.tap11)={vref*11/60} v(xdac.tap12)={vref*12/60}
+.nodeset v(xdac.tap13)={vref*13/60} v(xdac.tap14)={vref*14/60} v(xdac.tap15)={vref*15/60} v(xdac.tap16)={vref*16/60} v(xdac.tap17)={vref*17/60} v(xdac.tap18)={vref*18/60}
+.nodeset v(xdac.tap19)={vref*19/60} v(xdac.tap20)={vref*20/60} v(xdac.tap21)={vref*21/60} v(xdac.tap22)={vref*22/60} v(xdac.tap23)={vref*23/60} v(xdac.tap24)={vref*24/60}
+.nodeset v(xdac.tap25)={vref*25/60} v(xdac.tap26)={vref*26/60} v(xdac.tap27)={vref*27/60} v(xdac.tap28)={vref*28/60} v(xdac.tap29)={vref*29/60} v(xdac.tap30)={vref*30/60}
+.nodeset v(xdac.tap31)={vref*31/60} v(xdac.tap32)={vref*32/60} v(xdac.tap33)={vref*33/60} v(xdac.tap34)={vref*34/60} v(xdac.tap35)={vref*35/60} v(xdac.tap36)={vref*36/60}
+.nodeset v(xdac.tap37)={vref*37/60} v(xdac.tap38)={vref*38/60} v(xdac.tap39)={vref*39/60} v(xdac.tap40)={vref*40/60} v(xdac.tap41)={vref*41/60} v(xdac.tap42)={vref*42/60}
+.nodeset v(xdac.tap43)={vref*43/60} v(xdac.tap44)={vref*44/60} v(xdac.tap45)={vref*45/60} v(xdac.tap46)={vref*46/60} v(xdac.tap47)={vref*47/60} v(xdac.tap48)={vref*48/60}
+.nodeset v(xdac.tap49)={vref*49/60} v(xdac.tap50)={vref*50/60} v(xdac.tap51)={vref*51/60} v(xdac.tap52)={vref*52/60} v(xdac.tap53)={vref*53/60} v(xdac.tap54)={vref*54/60}
+.nodeset v(xdac.tap55)={vref*55/60} v(xdac.tap56)={vref*56/60} v(xdac.tap57)={vref*57/60} v(xdac.tap58)={vref*58/60} v(xdac.tap59)={vref*59/60}
 
 * CODE
 vd0 d0_pin 0 0
@@ -22,115 +38,180 @@ rd2 d2_pin d2 1k
 rd3 d3_pin d3 1k
 rd4 d4_pin d4 1k
 
+* SKEW PINS
+vskew0 skew0_pin 0 0
+vskew1 skew1_pin 0 0
+rskew0 skew0_pin skew0 1k
+rskew1 skew1_pin skew1 1k
+
 * CONTROLLER ORDER
-* REG_EN rises and PGH_EN falls at 1 us. Five cycles of 20 ns later PSW_EN falls and the discharge
-* starts.
-vrst rst_pin 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0)
-rrst rst_pin reset 100
+* A trial runs with SKEW_EN high from the start. REG_EN rises and PGH_EN falls at 1 us, five cycles
+* of 20 ns later PSW_EN falls and DIS_EN rises, and DIS_EN stays high for the 9 us of the timed hold.
+* The clock is stopped in that time, so nothing of the controller reacts to CMP.
+vskewen skewen_pin 0 0
+rskewen skewen_pin skewen_in 100
 vregen regen_pin 0 pwl(0 0 1u 0 1.0001u {vdd})
 rregen regen_pin regen_in 100
 vpghen pghen_pin 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 rpghen pghen_pin pghen_in 100
 vpswen pswen_pin 0 pwl(0 {vdd} 1.1u {vdd} 1.1001u 0)
 rpswen pswen_pin pswen_in 100
-vstart start_pin 0 pwl(0 0 1.1u 0 1.1001u {vdd})
-rstart start_pin start 100
-
-* TRIP
-* The controller's two-flop synchroniser is modelled as an RC delay of about 50 ns on CMP. A latch
-* holds the trip, so DIS_EN stays low after the comparator is disabled.
-rsync cmp cmp_rc 70k
-csync cmp_rc 0 1p
-xsyncbuf cmp_rc 0 0 vdd vdd cmp_late sky130_fd_sc_hd__buf_2
-xsetgate cmp_late tripped 0 0 vdd vdd tripped_b sky130_fd_sc_hd__nor2_1
-xresetgate tripped_b reset 0 0 vdd vdd tripped sky130_fd_sc_hd__nor2_1
-xdisgate tripped start 0 0 vdd vdd disen_in sky130_fd_sc_hd__and2b_1
+vdisen disen_pin 0 pwl(0 0 1.1u 0 1.1001u {vdd} 10.1u {vdd} 10.1001u 0)
+rdisen disen_pin disen_in 100
 
 * CONTROL BUFFERS
+xbskewen skewen_in 0 0 vdd vdd skew_en sky130_fd_sc_hd__buf_2
 xbregen regen_in 0 0 vdd vdd reg_en sky130_fd_sc_hd__buf_2
 xbdisen disen_in 0 0 vdd vdd dis_en sky130_fd_sc_hd__buf_2
 xbpghen pghen_in 0 0 vdd vdd pgh_en sky130_fd_sc_hd__buf_2
 xbpswen pswen_in 0 0 vdd vdd psw_en sky130_fd_sc_hd__buf_2
-vskewen skew_en 0 0
 
 * DUT
 xdac vref d0 d1 d2 d3 d4 vdac vdd 0 dac
-xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp 0 0 0 regulator
+xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp ska skb skc regulator
+xskew nbias skew_en skew0 skew1 ska skb skc vdd 0 skew_bias
 xsw vdd 0 vddp vddar_sw pgh_en psw_en switches
 vinflow vddar_sw vddar 0
 
-* LOADS
-* array capacitance and leakage on VDDAR, the collapsed periphery on VDDP
+* ARRAY AND PERIPHERY
+* Array capacitance and leakage on VDDAR, the collapsed periphery on VDDP. The array leaks 1 to 40 nA
+* over the corners and codes (regulator_dc), and 50 Mohm sits in that range.
 carray vddar 0 1p
-rarray vddar 0 5meg
+rarray vddar 0 50meg
 cperiph vddp 0 100p
 rperiph vddp 0 2k
 
+* CANARY LEAKERS
+* The leakers of the 16 canaries, drawn straight from VDDAR. A held canary passes its leaker current
+* through its pull-up, so this is the load of a row that still holds, at any code and corner.
+xleaka vddar ska 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleakb vddar skb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleakc vddar skc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 .control
+set num_threads=1
 save vdd vddar vdac cmp dis_en vinflow#branch
-set supply = 0
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* CASES
+* Sleep, then trials at SKEW 0 and 3 (one and seven leaker units), each at codes 0, 16 and 31. The
+* exposure window runs from 4.5 us after DIS_EN rises to the restore, which leaves 3 us of exposure
+* in the shortest timed hold (7.5 us). The hold rows take every case, from the trip to the restore.
+* The trial figures and the settling time take the trials.
+set t_dis = 1.1e-6
+set t_restore = 10.1e-6
+set t_expose = 5.6e-6
 set under_worst = 0
 set settle_worst = 0
 set discharge_worst = 0
 set inflow_worst = 0
+set trial_under_worst = 0
+set trial_over_worst = 0
+set settle_us_worst = 0
 
-foreach code 0 31
-  let bit0 = $supply * ($code - 2 * floor($code / 2))
-  let bit1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
-  let bit2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
-  let bit3 = $supply * (floor($code / 8) - 2 * floor($code / 16))
-  let bit4 = $supply * floor($code / 16)
-  alter vd0 dc = $&bit0
-  alter vd1 dc = $&bit1
-  alter vd2 dc = $&bit2
-  alter vd3 dc = $&bit3
-  alter vd4 dc = $&bit4
-  tran 2n 7u 0 5n
-  let supply = v(vdd)[0]
-  set supply = "$&supply"
+foreach skew -1 0 3
+  foreach code 0 16 31
+    let bit0 = $supply * ($code - 2 * floor($code / 2))
+    let bit1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
+    let bit2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
+    let bit3 = $supply * (floor($code / 8) - 2 * floor($code / 16))
+    let bit4 = $supply * floor($code / 16)
+    alter vd0 dc = $&bit0
+    alter vd1 dc = $&bit1
+    alter vd2 dc = $&bit2
+    alter vd3 dc = $&bit3
+    alter vd4 dc = $&bit4
+    let skew_on = $supply * ($skew ge 0)
+    let skew_bit0 = $supply * ($skew gt 0) * ($skew - 2 * floor($skew / 2))
+    let skew_bit1 = $supply * ($skew gt 0) * floor($skew / 2)
+    alter vskewen dc = $&skew_on
+    alter vskew0 dc = $&skew_bit0
+    alter vskew1 dc = $&skew_bit1
+    tran 2n 10.4u 0 5n
 
-  * events
-  let t_trip = -1
-  let t_release = -1
-  meas tran t_trip when v(cmp)=0.9 rise=1
-  meas tran t_release when v(dis_en)=0.9 fall=1
-  let target = 0.30 + 0.02 * $code
-  let under = 1e6
-  let settle = 1e6
-  let discharge = 1e6
-  let inflow = 1e6
-  if t_trip > 1.1e-6 & t_release > t_trip & t_release < 4.9e-6
-    let t_settle = t_release + 2e-6
-    let t_from = t_settle - 0.5e-6
-    meas tran v_low min v(vddar) from=$&t_trip to=$&t_settle
-    meas tran v_settle find v(vddar) at=$&t_settle
-    meas tran i_in avg vinflow#branch from=$&t_from to=$&t_settle
-    let under = (target - v_low) * 1000
-    if under < 0
-      let under = 0
+    * events
+    let t_trip = -1
+    let t_clear = -1
+    let v_dac = -1
+    meas tran v_dac find v(vdac) at=0.5u
+    meas tran t_trip when v(cmp)=0.9 rise=1
+    meas tran t_clear when v(cmp)=0.9 fall=1
+    let target = 0.30 + 0.02 * $code
+    let under = 1e6
+    let settle = 1e6
+    let discharge = 1e6
+    let inflow = 1e6
+    let trial_under = 1e6
+    let trial_over = 1e6
+    let settle_us = 1e6
+    if t_trip > $t_dis & t_trip < $t_expose & t_clear > $t_restore
+      let t_from = $t_restore - 0.5e-6
+      meas tran v_low min v(vddar) from=$&t_trip to=$t_restore
+      meas tran v_end avg v(vddar) from=$&t_from to=$t_restore
+      meas tran i_in avg vinflow#branch from=$&t_from to=$t_restore
+      let under = (target - v_low) * 1000
+      if under < 0
+        let under = 0
+      end
+      let settle = abs(v_end - target) * 1000
+      let discharge = (t_trip - $t_dis) * 1e6
+      let inflow = abs(i_in) * 1e6
+
+      * last time outside the trial bound before the restore
+      let outside = (v(vddar) lt target - 0.01) | (v(vddar) gt target + 0.005)
+      let late_outside = (time gt t_trip) * (time lt $t_restore) * outside
+      let t_out = vecmax(late_outside * time)
+      let settle_us = (t_out - t_trip) * 1e6
+      if settle_us < 0
+        let settle_us = 0
+      end
+      meas tran v_expose_low min v(vddar) from=$t_expose to=$t_restore
+      meas tran v_expose_high max v(vddar) from=$t_expose to=$t_restore
+      let trial_under = (target - v_expose_low) * 1000
+      let trial_over = (v_expose_high - target) * 1000
+      if trial_under < 0
+        let trial_under = 0
+      end
+      if trial_over < 0
+        let trial_over = 0
+      end
     end
-    let settle = abs(v_settle - target) * 1000
-    let discharge = (t_trip - 1.1e-6) * 1e6
-    let inflow = abs(i_in) * 1e6
-  end
-  echo "code $code: undershoot $&under mV, settle error $&settle mV, discharge $&discharge us, inflow $&inflow uA"
-  if under > $under_worst
-    set under_worst = "$&under"
-  end
-  if settle > $settle_worst
-    set settle_worst = "$&settle"
-  end
-  if discharge > $discharge_worst
-    set discharge_worst = "$&discharge"
-  end
-  if inflow > $inflow_worst
-    set inflow_worst = "$&inflow"
+    echo "skew $skew code $code: vdac $&v_dac V, undershoot $&under mV, settle error $&settle mV, discharge $&discharge us, settle $&settle_us us, trial under $&trial_under mV, over $&trial_over mV, inflow $&inflow uA"
+    if under > $under_worst
+      set under_worst = "$&under"
+    end
+    if settle > $settle_worst
+      set settle_worst = "$&settle"
+    end
+    if discharge > $discharge_worst
+      set discharge_worst = "$&discharge"
+    end
+    if inflow > $inflow_worst
+      set inflow_worst = "$&inflow"
+    end
+    if $skew >= 0
+      if trial_under > $trial_under_worst
+        set trial_under_worst = "$&trial_under"
+      end
+      if trial_over > $trial_over_worst
+        set trial_over_worst = "$&trial_over"
+      end
+      if settle_us > $settle_us_worst
+        set settle_us_worst = "$&settle_us"
+      end
+    end
   end
 end
 
 echo "undershoot_mv = $under_worst"
 echo "settle_error_mv = $settle_worst"
 echo "discharge_us = $discharge_worst"
+echo "settle_us = $settle_us_worst"
+echo "trial_undershoot_mv = $trial_under_worst"
+echo "trial_overshoot_mv = $trial_over_worst"
 echo "inflow_ua = $inflow_worst"
+rusage all
 .endc
 .end

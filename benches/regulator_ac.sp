@@ -1,8 +1,9 @@
-regulator_ac: regulator loop gain and VDDAR load step at codes 0, 16 and 31
+regulator_ac: regulator loop gain from sleep to trial load and VDDAR load step, at codes 0, 16 and 31
 .include ../cells/dac.spice
 .include ../cells/error_amp.spice
 .include ../cells/comparator.spice
 .include ../cells/regulator.spice
+.include ../cells/skew_bias.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -25,19 +26,42 @@ rd4 d4_pin d4 1k
 vregen reg_en_pin 0 {vdd}
 rregen reg_en_pin reg_en 1k
 vdisen dis_en 0 0
-vskewen skew_en 0 0
+vskewen skewen_pin 0 0
+vskew0 skew0_pin 0 0
+vskew1 skew1_pin 0 0
+rskewen skewen_pin skew_en 1k
+rskew0 skew0_pin skew0 1k
+rskew1 skew1_pin skew1 1k
 
 * DUT
 xdac vref d0 d1 d2 d3 d4 vdac vdd 0 dac
-xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp 0 0 0 regulator
+xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp ska skb skc regulator
+xskew nbias skew_en skew0 skew1 ska skb skc vdd 0 skew_bias
 
 * LOAD
-* Array leakage and capacitance, plus the canary skew leakers at a trial, either set or stepped. The
-* canaries draw about 5.6 uA at the largest skew, so the trial load is taken as 6 uA.
-rarray vddar 0 5meg
+* The sleep load is the bleeder alone. The array leaks 1 to 40 nA (regulator_dc), which is left out,
+* since the lightest load puts the VDDAR pole lowest. The trial load adds the leakers of the 16
+* canaries at seven units, about 6 uA at tt, drawn from VDDAR through their own devices.
 carray vddar 0 1p
-itrial vddar 0 dc 0
+xleaka vddar ska 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleakb vddar skb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleakc vddar skc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
 istep vddar 0 dc 0 pulse(0 6u 20u 20n 20n 20u 100u)
+
+* The poly strings are given their values. The DAC string has false operating points with taps
+* outside the reference, which gmin stepping can land on, and the bias string overflowed a power in
+* the resistor model during direct Newton.
+.nodeset v(xreg.rb1)={vref*7/8} v(xreg.rb2)={vref*3/4} v(xreg.rb3)={vref*5/8} v(nbias)={vref/2}
+.nodeset v(xdac.tap1)={vref*1/60} v(xdac.tap2)={vref*2/60} v(xdac.tap3)={vref*3/60} v(xdac.tap4)={vref*4/60} v(xdac.tap5)={vref*5/60} v(xdac.tap6)={vref*6/60}
+.nodeset v(xdac.tap7)={vref*7/60} v(xdac.tap8)={vref*8/60} v(xdac.tap9)={vref*9/60} v(xdac.tap10)={vref*10/60} v(xdac.tap11)={vref*11/60} v(xdac.tap12)={vref*12/60}
+.nodeset v(xdac.tap13)={vref*13/60} v(xdac.tap14)={vref*14/60} v(xdac.tap15)={vref*15/60} v(xdac.tap16)={vref*16/60} v(xdac.tap17)={vref*17/60} v(xdac.tap18)={vref*18/60}
+.nodeset v(xdac.tap19)={vref*19/60} v(xdac.tap20)={vref*20/60} v(xdac.tap21)={vref*21/60} v(xdac.tap22)={vref*22/60} v(xdac.tap23)={vref*23/60} v(xdac.tap24)={vref*24/60}
+.nodeset v(xdac.tap25)={vref*25/60} v(xdac.tap26)={vref*26/60} v(xdac.tap27)={vref*27/60} v(xdac.tap28)={vref*28/60} v(xdac.tap29)={vref*29/60} v(xdac.tap30)={vref*30/60}
+.nodeset v(xdac.tap31)={vref*31/60} v(xdac.tap32)={vref*32/60} v(xdac.tap33)={vref*33/60} v(xdac.tap34)={vref*34/60} v(xdac.tap35)={vref*35/60} v(xdac.tap36)={vref*36/60}
+.nodeset v(xdac.tap37)={vref*37/60} v(xdac.tap38)={vref*38/60} v(xdac.tap39)={vref*39/60} v(xdac.tap40)={vref*40/60} v(xdac.tap41)={vref*41/60} v(xdac.tap42)={vref*42/60}
+.nodeset v(xdac.tap43)={vref*43/60} v(xdac.tap44)={vref*44/60} v(xdac.tap45)={vref*45/60} v(xdac.tap46)={vref*46/60} v(xdac.tap47)={vref*47/60} v(xdac.tap48)={vref*48/60}
+.nodeset v(xdac.tap49)={vref*49/60} v(xdac.tap50)={vref*50/60} v(xdac.tap51)={vref*51/60} v(xdac.tap52)={vref*52/60} v(xdac.tap53)={vref*53/60} v(xdac.tap54)={vref*54/60}
+.nodeset v(xdac.tap55)={vref*55/60} v(xdac.tap56)={vref*56/60} v(xdac.tap57)={vref*57/60} v(xdac.tap58)={vref*58/60} v(xdac.tap59)={vref*59/60}
 
 * LOOP BREAK
 * The loop is opened at the transconductance of the amplifier's FB input device (Blackman). The AC
@@ -46,13 +70,14 @@ istep vddar 0 dc 0 pulse(0 6u 20u 20n 20n 20u 100u)
 * is stable on its own, so the ratio has no right-half-plane poles and the usual margins apply.
 * The gate-source copy is AC coupled so that the operating point is the same in both runs.
 itest 0 vddar dc 0 ac 1
-egs gs_copy 0 vddar xreg.xamp.tail 1
+egs gs_copy 0 xreg.fb xreg.xamp.tail 1
 chp gs_copy gs_ac 1
 rhp gs_ac 0 1e6
 gnull xreg.xamp.tail xreg.xamp.fb_d gs_ac 0 0
 
 .option noopiter
 .control
+set num_threads=1
 save vddar vdd
 op
 let supply = v(vdd)
@@ -61,9 +86,9 @@ set pm_worst = 1e3
 set gm_worst = 1e3
 
 foreach code 0 16 31
-  foreach load 0 6u
+  foreach trial 0 1
 
-    * code and trial load
+    * code, and the canary load of a trial at SKEW 3
     let bit0 = $supply * ($code - 2 * floor($code / 2))
     let bit1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
     let bit2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
@@ -74,7 +99,10 @@ foreach code 0 16 31
     alter vd2 dc = $&bit2
     alter vd3 dc = $&bit3
     alter vd4 dc = $&bit4
-    alter itrial dc = $load
+    let skew_on = $supply * $trial
+    alter vskewen dc = $&skew_on
+    alter vskew0 dc = $&skew_on
+    alter vskew1 dc = $&skew_on
 
     * closed loop, then with the input gm cancelled
     alter gnull gain = 0
@@ -146,7 +174,11 @@ foreach code 0 16 31
         let gm = -20 * log10(mag[points - 1])
       end
     end
-    echo "code $code load $load: phase margin $&pm deg, gain margin $&gm dB, crossings $&found"
+    let i_canary = 0
+    if $trial > 0
+      let i_canary = @m.xleaka.msky130_fd_pr__nfet_01v8[id] + @m.xleakb.msky130_fd_pr__nfet_01v8[id] + @m.xleakc.msky130_fd_pr__nfet_01v8[id]
+    end
+    echo "code $code trial $trial (canaries $&i_canary A): phase margin $&pm deg, gain margin $&gm dB, crossings $&found"
     let pm_worst = $pm_worst
     let gm_worst = $gm_worst
     if pm < pm_worst
@@ -159,14 +191,17 @@ foreach code 0 16 31
 end
 
 * load step at code 16
+* After the step falls only the bleeder takes VDDAR back down, so the settled value is read 35 us later.
 alter gnull gain = 0
-alter itrial dc = 0
+alter vskewen dc = 0
+alter vskew0 dc = 0
+alter vskew1 dc = 0
 alter vd0 dc = 0
 alter vd1 dc = 0
 alter vd2 dc = 0
 alter vd3 dc = 0
 alter vd4 dc = $supply
-tran 20n 60u 0 50n
+tran 20n 80u 0 50n
 let before = -1
 let loaded = -1
 let after = 1e3
@@ -174,9 +209,9 @@ let low = -1e3
 let high = 1e3
 meas tran before avg v(vddar) from=15u to=20u
 meas tran loaded avg v(vddar) from=35u to=40u
-meas tran after avg v(vddar) from=55u to=60u
+meas tran after avg v(vddar) from=75u to=80u
 meas tran low min v(vddar) from=20u to=40u
-meas tran high max v(vddar) from=40u to=60u
+meas tran high max v(vddar) from=40u to=80u
 let undershoot = (before - low) * 1000
 let overshoot = (high - before) * 1000
 let settle_error = abs(after - before) * 1000
@@ -186,5 +221,6 @@ echo "gain_margin_db = $gm_worst"
 echo "step_undershoot_mv = $&undershoot"
 echo "step_overshoot_mv = $&overshoot"
 echo "step_settle_mv = $&settle_error"
+rusage all
 .endc
 .end

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirement and the plan. Each finding
-below came with a failing case worked by hand. A second review of the plan added cases 9 to 12. The table gives
+below came with a failing case worked by hand. A second review of the plan added cases 9 to 12. A review of the
+first cut and its measurements added cases 13 to 20, and the plan for the hold timer and the clock request went
+to a reviewer who had no part in it and got only the requirement and the plan (cases 21 to 29). The table gives
 the fix that the design carries and the testbench row that covers it. Where a case is not covered yet, the row
 is on the open-items list (signoff/pending) and says so.
 
@@ -90,3 +92,58 @@ is on the open-items list (signoff/pending) and says so.
      - loses data after a temperature change
      - The margin is required across the temperature range, so each sample is swept at 0 C and at 70 C.
      - drv pairs the lower first-canary failure voltage with the higher worst-cell retention voltage
+   * - 13
+     - A clocked cycle costs about 28 ngspice time points, in a hold as much as in an access, because each clock
+       edge restarts the time step at a few ps. A calibration counted about 2,400 cycles and cost about an hour
+       at tt, so the search, retention, wake, sleep and macro testbenches never finished in CI (case 8).
+     - blocks five binding rows
+     - The long part of every hold is timed by the always-on hold timer with CLK stopped (CLK_REQ low). A
+       calibration now takes about 218 clocked cycles, and the testbench clock stops while CLK_REQ is low.
+     - search at tt prints clocked_cycles and time_points; the run cost table of every whole-loop run in CI
+   * - 14
+     - With the canary skew on, hold entry parked the header at the bleeder current, so the canary load pulled
+       VDDAR 77 mV below code 15 at tt and then 76 mV above it. Turning the skew on after settling is no cure,
+       since a 0.3 to 2.7 uA load step dips VDDAR by about n Vt ln 9.
+     - blocks the canary search
+     - The header preset carries the selected leaker units from the start of the discharge, and the trip
+       releases the park locally.
+     - hold (trial_undershoot_mv and trial_overshoot_mv at SKEW 0 and 3, codes 0, 16 and 31, every corner);
+       search (exposure_us and band_misses in every trial)
+   * - 15
+     - drv and canary_flip biased the canaries through a resistor of their own, so their leaker current was about
+       a fifth below the product's, and the margin did not describe the macro.
+     - the margin row measures another circuit
+     - Both testbenches take NBIAS from the regulator's own bias.
+     - drv (margin_mv), canary_flip (flip_us)
+   * - 16
+     - regulator_dc loaded VDDAR with 5 Mohm, not with the array's leakage at the corner and code.
+     - the accuracy row may pass on a light load
+     - The regulator is loaded with the array as transistors, and the testbench prints the load current.
+     - regulator_dc (error_mv beside load_na)
+   * - 17
+     - With the clock stopped the controller cannot react to the trip, so a discharge that stops only when the
+       controller sees CMP runs on to VSS.
+     - loses data in every hold
+     - The regulator stops the discharge and releases the park at the trip through an always-on latch, which
+       also holds CMP for the controller's check after the timer.
+     - hold (undershoot_mv); the controller co-simulation test (missed trip)
+   * - 18
+     - A sleep request withdrawn during hold entry still raised SLEEP_ACK, after which the chip may stop the
+       clock with the macro held and READY low.
+     - loses the macro's availability
+     - SLEEP_ACK rises only if SLEEP is still high at the end of the timed hold, and a withdrawn request
+       restores at once (see case 26).
+     - logic (sleep withdrawn in the bias wait and in the timed hold)
+   * - 19
+     - The controller is RTL in co-simulation and draws no current, so the sleep figure leaves out its leakage.
+     - sleep current understated, most at ff_hot
+     - None yet. The sleep testbench says so, and the gate-level netlist of the controller is an open item.
+     - sleep (current_ua); signoff/pending
+   * - 20
+     - The first testbenches drove every pin through a kit buffer from its own supply and loaded every output
+       with a kit buffer, which added about 200 devices that belong to no block.
+     - slows every whole-loop run
+     - Pins are driven by a DAC bridge with 200 ps edges through 50 ohm, and each output load is the 2.1 fF input
+       of the kit buffer that it stands for. The 16 columns share one HOLD, ISO and precharge gate driver.
+     - rw, search and wake (time_points)
+

@@ -46,7 +46,7 @@ module niakeep_ctrl #(
   localparam logic [15:0] WEAK_WORD = 16'hFFFF;
 
   typedef enum logic [3:0] {
-    IDLE, LEAVE, WRITE, BIAS, TIMED, ASLEEP, VDDP_UP, VDDAR_UP, RELEASE, READ
+    IDLE, LEAVE, SKEW_SETTLE, WRITE, BIAS, TIMED, ASLEEP, VDDP_UP, VDDAR_UP, RELEASE, READ
   } state_t;
 
   state_t      state;
@@ -145,11 +145,10 @@ module niakeep_ctrl #(
 
         LEAVE: begin
           if (calibrating) begin
-            ACC    <= 1'b1;
-            WR     <= 1'b1;
-            CANSEL <= 1'b1;
-            WD     <= WEAK_WORD;
-            state  <= WRITE;
+            ACC       <= 1'b0;
+            WR        <= 1'b0;
+            TIMER_RUN <= 1'b1;
+            state     <= SKEW_SETTLE;
           end else begin
             ACC    <= 1'b0;
             WR     <= 1'b0;
@@ -161,6 +160,18 @@ module niakeep_ctrl #(
             state  <= BIAS;
           end
         end
+
+        // The skew lines pull NBIAS down when they switch on, and the leaker current needs several
+        // microseconds to recover. One timer length passes, with CLK stopped, before the first trial.
+        SKEW_SETTLE:
+          if (done_sync) begin
+            TIMER_RUN <= 1'b0;
+            ACC       <= 1'b1;
+            WR        <= 1'b1;
+            CANSEL    <= 1'b1;
+            WD        <= WEAK_WORD;
+            state     <= WRITE;
+          end
 
         WRITE: begin
           ACC    <= 1'b0;

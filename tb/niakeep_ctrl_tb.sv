@@ -133,6 +133,7 @@ module niakeep_ctrl_tb;
   endtask
 
   int calibration_cycles;
+  realtime skew_on_at;
   realtime withdrawn_at;
 
   // Runs one calibration and checks its code, its flags and the codes of its trials.
@@ -142,6 +143,12 @@ module niakeep_ctrl_tb;
     @(negedge clk) cal = 1'b1;
     calibration_cycles = cycle;
     `WAIT_FOR(skew_en, 4, {what, ": calibration start"});
+    skew_on_at = $realtime;
+    @(posedge dis_en);
+    check($realtime - skew_on_at >= timer_ns, {what, ": first trial before the skew bias has settled"});
+    trials = $sformatf(" %0d", dc);
+    check(skew_en && !ready && hold && iso && !pgh_en && reg_en && !psw_en && timer_run,
+          {what, ": first trial hold state"});
     fork
       begin
         `WAIT_FOR(cal_done, 4000, {what, ": CAL_DONE"});

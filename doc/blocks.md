@@ -26,7 +26,7 @@ outputs of always-on blocks swing between VSS and VDD. Control signals are activ
 | dac | VREF D0 D1 D2 D3 D4 VDAC VDD VSS | res_xhigh_po string, VDAC = 0.30 V + 20 mV x code, code = D4..D0 |
 | error_amp | see cells/error_amp.spice | instantiated by regulator only |
 | comparator | see cells/comparator.spice | instantiated by regulator only |
-| regulator | VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP SKA SKB SKC | header, bias, error amplifier, bleeder, discharge and comparator; the bias runs while REG_EN or SKEW_EN, and NBIAS is the gate of its NMOS bias diode; CMP is the trip latched while DIS_EN is high; the header preset carries the leaker load selected on SKA, SKB and SKC |
+| regulator | VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP SKA SKB SKC | header, bias, error amplifier, bleeder, discharge and comparator; NBIAS is the gate of its NMOS bias diode, and the bias and amplifier run at all times (SKEW_EN is unused inside); CMP is the trip latched from the comparator until DIS_EN falls; the header preset carries the leaker load selected on SKA, SKB and SKC |
 | switches | VDD VSS VDDP VDDAR PGH_EN PSW_EN | PGH joins VDDP to VDD while PGH_EN, PSW joins VDDAR to VDD while PSW_EN |
 | hold_timer | START SLEEP SLEEP_ACK DONE CLK_REQ NBIAS VDD VSS | DONE rises a fixed time after START rises and holds until START falls, with the charging current mirrored from NBIAS; no current once DONE or while START is low; CLK_REQ is low while START is high and DONE low, and while SLEEP and SLEEP_ACK are both high |
 

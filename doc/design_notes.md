@@ -52,6 +52,12 @@ design now.
   1 ns, which is longer than the steps around a clock edge, so d_cosim never has to cut a step back (wake at tt,
   0 reversals against 2 with 200 ps).
 
+- **A sleep request withdrawn during hold entry waited out the whole timer** with the clock stopped and READY
+  low, about 12 us at ss_cold. The hold timer now takes the calibration flag (SKEW_EN) and gives the clock
+  back whenever a sleep entry's request falls, and the controller restores at the next edge.
+- **The testbench clock left a short low pulse each time it stopped** right after a rising edge, because XSPICE
+  gates default to transport delay. The clock gate's delay is inertial.
+
 ## Array and canary row
 
 - **A pull-up of L = 0.5 um or more left the 6T cell without two stable states at 0.6 V.** pfet_01v8 has a
@@ -75,6 +81,36 @@ design now.
   isolation gate rose. The tail is driven from the isolation gate.
 - **KLU stalled the static testbenches** (over 5 min on a drv deck that Sparse runs in 6 s). The drv, canary flip
   and column hold decks select Sparse in their control section.
+
+## Hold timer
+
+- **A MIM timing capacitor spread the timer length from 7.3 us at ff_hot to 15.9 us at ss_cold.** The cap
+  corner moves the MIM capacitance by about 11% in the same direction as the bias level and the bias resistor.
+  The capacitor is four NMOS gates, whose charge at the threshold falls where the threshold rises, and the
+  length runs from 7.65 to 11.64 us (hold_timer at the five corners).
+- **An off pfet_01v8 of 0.84/0.15 um leaks about 21 nA at ff_hot.** The timer's logic PMOS are pfet_01v8_hvt,
+  and the timer draws at most 0.33 nA once it has ended.
+- **The DONE latch fell back while START was still high.** ngspice flipped the cross-coupled NOR pair in one
+  large step, and the mirror cut removed the latch's own set input. There is no latch now. Once the detector
+  trips, the ramp is pulled to VDD, so the timing capacitor holds DONE and only START clears it.
+- **DONE chattered on its rising edge.** The detector node is a few fF driven by about 100 nA and took kicks
+  from the mirror cut. A Schmitt trigger and 75 fF on the node fixed it.
+- **DONE pulsed high while VDD came up**, because the detector node lagged VDD. The DONE stage is gated by START.
+- **Four series-pair sink units kicked NBIAS by 22 mV at each START.** A single series pair halves the coupled
+  charge (12 to 15 mV).
+
+## Columns
+
+- **The per-column HOLD gates leaked 3.1 uA from VDD at ff_hot in hold.** An off pfet_01v8 leaks about
+  23 nA/um at ff, 70 C and 1.98 V. One shared column_gate driver cut this to 1.9 uA, and HVT devices for every
+  PMOS that is off in HOLD (the DOUT clamp's ISO device included) brought it to 1.5 nA (column_hold at ff_hot).
+- **The canary testbenches ran the leakers about 15% below the macro's current.** drv and canary_flip mirrored
+  the leakers from a resistor and diode of their own, not from the regulator's bias string. A leaker unit drew
+  48.6 nA against 57.3 nA at tt, so the canaries failed 8 to 12 mV low and flipped 10 to 15% late. Both
+  testbenches take NBIAS from the regulator now.
+- **Adding devices to a mismatch testbench moved its worst sample by about 10 mV**, because mismatch is drawn
+  device by device and every sample became a different die. Before-and-after comparisons of a bias change use
+  the nominal canary_flip figures.
 
 ## Retention loop
 
