@@ -43,7 +43,7 @@ Rdin15 DIN15 VSS 500
 * COMPARATOR AND HOLD TIMER STAND-INS
 * CMP rises about 0.25 us after DIS_EN and stays high while DIS_EN is high, as the regulator's trip latch
 * does. It stays low from 44 us on, so the second calibration sees no trip. TIMER_DONE rises about 2.3 us
-* after TIMER_RUN.
+* after TIMER_RUN and falls within a few ns of it, as the hold timer's reset does.
 Rdelay DIS_EN dis_delayed 100k
 Cdelay dis_delayed VSS 1p
 Venable cmp_enable 0 PWL(0 1 44u 1 44.1u 0)
@@ -51,6 +51,7 @@ Bcmp cmp_src 0 V = v(cmp_enable) * (v(dis_delayed) > 0.9 * {vdd} ? {vdd} : 0)
 Rcmp cmp_src CMP 500
 Rtimer TIMER_RUN run_delayed 1meg
 Ctimer run_delayed VSS 1p
+Breset run_delayed VSS I = v(TIMER_RUN) < 0.9 ? v(run_delayed) / 1k : 0
 Btimer timer_src 0 V = v(run_delayed) > 0.9 * {vdd} ? {vdd} : 0
 Rtimer_out timer_src TIMER_DONE 500
 
