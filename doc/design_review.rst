@@ -146,4 +146,64 @@ is on the open-items list (signoff/pending) and says so.
      - Pins are driven by a DAC bridge with 200 ps edges through 50 ohm, and each output load is the 2.1 fF input
        of the kit buffer that it stands for. The 16 columns share one HOLD, ISO and precharge gate driver.
      - rw, search and wake (time_points)
+   * - 21
+     - The comparator is biased only while DIS_EN is high, and its output can keep the last trial's trip level
+       until the next DIS_EN, so the trip latch could set at once and stop the discharge near VDD.
+     - blocks the search and makes the retention and sleep rows pass falsely
+     - The comparator may set the latch only once reg_late, which follows REG_EN by 205 to 350 ns, is high,
+       about 100 to 250 ns after DIS_EN.
+     - search at every corner (trials back to back; exposure_us and band_misses); hold (discharge_us)
+   * - 22
+     - If the timer's detector were left at its tripped level while START is low, the next START would end at
+       once and every second trial would abort.
+     - fails the search
+     - While START is low the ramp is held at VSS, the detector node is pulled to VDD and DONE is held low.
+     - hold_timer (timer2_us, a second hold 290 ns after the first); search (trials back to back)
+   * - 23
+     - The parked header mirrors the Cc current of the discharge, so the discharge sees more than the VDDAR
+       capacitance and the release step grows.
+     - degrades the exposure budget
+     - Four bias units feed the Cc side during the discharge, so the Cc current does not pass through the
+       preset.
+     - hold (discharge_us at most 2.07 us, settle_us at most 2.34 us, trial rows at every corner)
+   * - 24
+     - The timer starts with DIS_EN, so a late trip shortens the canaries' exposure and nothing in the macro
+       flags it.
+     - degrades the exposure budget
+     - None in the circuit. The longest discharge and settling (3.78 us at fs_hot) leave at least 3.8 us of the
+       shortest timer (7.65 us at ff_hot), against a worst flip time of 1.59 us (canary_flip at ss_cold).
+     - search (exposure_us, the shortest exposure of the passing trials, at every corner); hold (discharge_us,
+       settle_us); hold_timer (timer_us)
+   * - 25
+     - The timer current varies by about 8% at one sigma under mismatch, so the shortest timer at ff_hot could
+       fall near 6.2 us at three sigma.
+     - degrades the exposure budget
+     - None yet. Eight mismatch samples at ff_hot gave 7.18 to 8.12 us, which still leaves more than 3 us of
+       exposure after the longest discharge and settling at that corner (2.81 us).
+     - hold_timer under mismatch (run by hand at ff_hot); retention runs its search under mismatch
+   * - 26
+     - A sleep request withdrawn during hold entry waited out the whole timer with the clock stopped, about
+       12 us at ss_cold before the first read.
+     - degrades the wake time
+     - The hold timer takes the calibration flag and gives the clock back when a sleep entry's request falls,
+       and the controller restores at the next edge.
+     - logic (READY within 700 ns of a withdrawn request); hold_timer (clk_req_errors, withdrawn case)
+   * - 27
+     - The testbench clock gate had transport delay, so a clock that stopped right after a rising edge left a
+       short low pulse.
+     - minor
+     - The gate's delay is inertial.
+     - none beyond the whole-loop testbenches
+   * - 28
+     - If SLEEP_ACK fell only with READY, a sleep request raised again during the restore would stop the clock
+       in the middle of it.
+     - minor
+     - None needed: SLEEP_ACK falls at the edge where SLEEP is seen low, before the restore.
+     - logic (sleep and wake cases)
+   * - 29
+     - An asynchronous reset during a hold turns PGH and PSW on and releases HOLD and ISO at once, and READY can
+       rise before VDDP has had its 20 restore cycles.
+     - minor
+     - None yet. Listed in signoff/pending.
+     - none
 

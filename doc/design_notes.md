@@ -161,19 +161,62 @@ design now.
   valid point, but DOUT shows the output latch's power-up word as soon as ISO falls, before the first read. The
   testbench now takes the first edge after the sleep request falls at which the whole word is right.
 
+- **Released at the trip, the header gate jumped about 100 mV and VDDAR fell 23 mV below code 16 at tt.** The
+  discharge had saturated the amplifier, and its slew current crossed Rz as soon as the gate was let go. While
+  parked, the amplifier input now sits on VDAC, so the amplifier leaves the discharge balanced.
+- **Moving the amplifier input to VDAC at DIS_EN put VDAC 270 mV high**, still 18 mV high 0.6 us later, because
+  the input gate came down from VDD and dumped its charge into the DAC tap. The input stays on VDAC from REG_EN
+  low until the trip.
+- **With the bias started at REG_EN, VDDAR rose 90 mV above the code after the trip.** The amplifier's PMOS mirror
+  starts from VDD and needs about 3.5 us, longer than a discharge. The bias and the amplifier run at all times.
+- **At ss_cold and code 31, VDDAR undershot by 36 mV.** At DIS_EN the replica pulled Cc from VDD and dragged VDDAR
+  down at up to 4.6 V/us, so the comparator delay cost 60 mV. Cc is parked from REG_EN low.
+- **After the trip, VDDAR crept 5 to 20 mV above the code**, because the Cc current of the discharge ran through
+  the replica. Four bias units feed the Cc side during the discharge, and only that side is held.
+- **Switching the replica off at the trip kicked SKA, SKB, SKC and NBIAS down by about 25 mV**, which cut the
+  canary load and lifted VDDAR by up to 25 mV. The replica runs until DIS_EN falls.
+- **The preset ran 19% strong at fs_hot and 13% weak at ss_cold with seven units**, because a W1/L1 device tracks
+  the L = 4 leaker poorly at fs. The canary part mixes W1/L1 and W0.5/L1 devices, with counts set on the hold
+  testbench.
+- **At ff_hot the trip latch stayed half set and VDDAR fell to 0 V.** Switched off by the latch, the comparator
+  dropped its output before the latch had flipped. The comparator stays on for the whole timed hold.
+- **reg_late stayed low at ff_hot because its res_xhigh_po sat at 4 kV**, a false operating point of the poly
+  model. The comparator's arming delay is a bias current into a MOS capacitor.
+- **Hold cases started with VDAC at 0.077 V or 2.3 V**, and one run stopped on a power overflow in the bias
+  string, both false operating points of the poly string after gmin stepping. The hold, regulator_dc and
+  regulator_ac testbenches set nodesets on every DAC tap and on the bias string.
+- **regulator_dc with the array read 1.15 uA of load instead of 2 nA and took 8 minutes a run.** An operating
+  point leaves symmetric bitcells metastable, and every closed-loop operating point fell back to gmin stepping.
+  The cells start from an initial condition and the codes step in one transient.
+- **The skew lines pulled NBIAS down by 11 to 42 mV when calibration started,** and the leaker current needed 6 to
+  10 us to come back within 10%, so the first trial ran with weak leakers. The controller lets one timer length
+  pass with the clock stopped between SKEW_EN and the first trial.
+
+## Simulation cost
+
+A whole-loop run is budgeted by its clocked cycles, since each clock edge costs ngspice time points whether or
+not anything else moves. Figures are from `rusage all` at the end of each run, one thread, on the 8-core
+machine while other runs shared it.
+
+| Run | Clocked cycles | Time points | Points a clocked cycle | Points a timed hold | Seconds |
+|---|---|---|---|---|---|
+| search at tt, first cut (6 us cut of the run) | 300 | 8,806 | 29 | | about 480 |
+| search at tt, first cut (whole calibration, estimated) | about 2,400 | about 70,000 | 29 | | about 3,600 |
+| search at tt, timed holds, intermediate regulator | 242 | 14,563 | 27.5 | about 1,100 | 628 |
+| search at tt, timed holds, final regulator | 234 | 14,190 | | | 685 |
+| wake at ff_hot, timed holds | 81 | 4,378 | | | 255 |
+| sleep at tt, full array | 18 | 2,208 | | | 160 |
+| rw at ff_hot, full array | 34 | 2,422 | | | 225 |
+
+- The first-cut rows are the review's measurement of the search testbench cut to 6 us and its extrapolation.
+- In the search with timed holds about half of the points fall in the seven timed holds (1,050 to 1,350 each,
+  most of them in the discharge and the settling, about 10 a microsecond in the exposure) and half in the 242
+  clocked cycles. Iterations are about 4.4 a point, and device evaluation is three quarters of the time.
+- The whole-loop testbenches print clocked_cycles and time_points, and CI prints a table of both with the run
+  time of every whole-loop run.
+
 ## Open
 
-- **Hold entry under the canary load undershoots the trial code by 120 to 270 mV.** SKEW_EN is on for the whole
-  calibration, so the canary current flows while the header gate is parked at the bleeder-level replica, and the
-  comparator trips late on a fast fall. Canaries then see a lower supply than the trial code and flip early, which
-  pushes the calibrated code up (safe, but it costs margin and sleep current). A header preset that knows the
-  canary load, or skew switched on after the settle window, is the likely fix.
-- **Whole-macro transients are far slower than the plan's CPU budget.** With the reduced array the circuit holds
-  about 2,400 BSIM4 devices, and ngspice takes about 31 time points per clock cycle at about 4 iterations each,
-  so one microsecond of simulated time costs about two minutes (2.5 us run of the wake testbench at tt: 297 s).
-  The full array is slower again. A calibration is about 2,400 cycles, so the search, retention and macro
-  testbenches need hours per run, against 5 to 20 minutes in the plan. On a 1.5 us run of the wake testbench
-  at tt, `bypass=1` cut the analysis time from 173 s to 149 s, and `bypass=1` with `reltol=3e-3` to 130 s. Neither
-  is in the configuration, since neither comes near the tenfold gain that CI would need. Setting the
-  control variable `xtrtol=7` keeps ngspice from lowering trtol to 1 for the XSPICE devices, which roughly
-  halved the time points of a read and write run, and the macro testbenches use it.
+- **The canaries sit far above the array.** The first canary fails 150 to 290 mV above the worst cell at the
+  default SKEW (drv), so the loop sets VDDAR at 480 to 760 mV over corners, well above the array's floor.
+- **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
