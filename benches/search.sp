@@ -7,7 +7,7 @@ Niakeep canary search on the reduced array, then sleep at the calibrated code
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(finish) v(abort) v(sleep_ack) v(cal_done) v(xdut.timer_run) v(xdut.timer_done) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.vddar) v(xdut.xarray.xcanary0.q) v(xdut.xarray.xcanary1.q) v(xdut.xarray.xcanary2.q) v(xdut.xarray.xcanary3.q) v(xdut.xarray.xcanary4.q) v(xdut.xarray.xcanary5.q) v(xdut.xarray.xcanary6.q) v(xdut.xarray.xcanary7.q) v(xdut.xarray.xcanary8.q) v(xdut.xarray.xcanary9.q) v(xdut.xarray.xcanary10.q) v(xdut.xarray.xcanary11.q) v(xdut.xarray.xcanary12.q) v(xdut.xarray.xcanary13.q) v(xdut.xarray.xcanary14.q) v(xdut.xarray.xcanary15.q) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
+save v(clk) v(finish) v(abort) v(sleep_ack) v(cal_done) v(xdut.dis_en) v(xdut.timer_done) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.vddar) v(xdut.xarray.xcanary0.q) v(xdut.xarray.xcanary1.q) v(xdut.xarray.xcanary2.q) v(xdut.xarray.xcanary3.q) v(xdut.xarray.xcanary4.q) v(xdut.xarray.xcanary5.q) v(xdut.xarray.xcanary6.q) v(xdut.xarray.xcanary7.q) v(xdut.xarray.xcanary8.q) v(xdut.xarray.xcanary9.q) v(xdut.xarray.xcanary10.q) v(xdut.xarray.xcanary11.q) v(xdut.xarray.xcanary12.q) v(xdut.xarray.xcanary13.q) v(xdut.xarray.xcanary14.q) v(xdut.xarray.xcanary15.q) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
 stop when v(finish) > 0.9
 run
 
@@ -39,13 +39,13 @@ if finished
   meas tran calibrated when v(cal_done)=0.9 rise=1
   let exposure_us = 1e6
   let band_misses = 0
-  let run_high = v(xdut.timer_run) gt 0.9
-  let run_last = length(run_high) - 1
-  let run_before = length(run_high) - 2
-  let holds = mean((run_high[1,run_last] - run_high[0,run_before]) gt 0.5) * run_last
+  let discharge_high = v(xdut.dis_en) gt 0.9
+  let discharge_last = length(discharge_high) - 1
+  let discharge_before = length(discharge_high) - 2
+  let holds = mean((discharge_high[1,discharge_last] - discharge_high[0,discharge_before]) gt 0.5) * discharge_last
   let trial = 1
   while trial le holds
-    meas tran run_at when v(xdut.timer_run)=0.9 rise=$&trial
+    meas tran run_at when v(xdut.dis_en)=0.9 rise=$&trial
     if run_at lt calibrated
       meas tran done_at when v(xdut.timer_done)=0.9 rise=1 from=$&run_at
       let trials = trials + 1
