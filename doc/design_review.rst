@@ -152,7 +152,8 @@ is on the open-items list (signoff/pending) and says so.
      - blocks the search and makes the retention and sleep rows pass falsely
      - The comparator may set the latch only once reg_late, which follows REG_EN by 205 to 350 ns, is high,
        about 100 to 250 ns after DIS_EN.
-     - search at every corner (trials back to back; exposure_us and band_misses); hold (discharge_us)
+     - search at every corner (trials back to back; exposure_us and band_misses); hold (discharge_us). One
+       retention run (ss_cold, sample 2) slept at 1.26 V as this case predicts, so the case is open
    * - 22
      - If the timer's detector were left at its tripped level while START is low, the next START would end at
        once and every second trial would abort.
@@ -192,8 +193,9 @@ is on the open-items list (signoff/pending) and says so.
      - The testbench clock gate had transport delay, so a clock that stopped right after a rising edge left a
        short low pulse.
      - minor
-     - The gate's delay is inertial.
-     - none beyond the whole-loop testbenches
+     - The gate's delay is inertial. This left the clock stuck low after one sleep entry (search at fs_hot), so
+       the fix is open.
+     - search at fs_hot
    * - 28
      - If SLEEP_ACK fell only with READY, a sleep request raised again during the restore would stop the clock
        in the middle of it.

@@ -217,6 +217,16 @@ machine while other runs shared it.
 
 ## Open
 
+- **The testbench clock stuck low after a sleep entry** in the search testbench at fs_hot (CI run): SLEEP_ACK
+  stopped the clock 1.5 ns after a rising edge, the pending fall 10 ns later was not cancelled although the
+  clock gate's delay is inertial, and the clock stayed low when CLK_REQ rose again 5 us later, so the run
+  reached its 200 us limit without finishing. The macro testbench at tt and the search at the other corners
+  restarted after the same kind of stop. The inertial delay came in for review case 27. The likely fix is
+  transport delay again, whose short low pulse is harmless, or a clock gate that holds its own state.
+- **One retention run slept at 1.26 V** (ss_cold, mismatch sample 2, CI run), far above code 31, as if the trip
+  latch had set at the start of the sleep entry and stopped the discharge (review case 21). The comparator
+  may set the latch only once reg_late is high, 205 to 350 ns after REG_EN, and in that sample its output may
+  still show the previous trip then. No trace of that run was kept, so the cause is not confirmed.
 - **The canaries sit far above the array.** The first canary fails 150 to 290 mV above the worst cell at the
   default SKEW (drv), so the loop sets VDDAR at 480 to 760 mV over corners, well above the array's floor.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
