@@ -67,50 +67,65 @@ latches the trip for the controller, which checks it once the clock runs again.
 
 ## Results
 
-Figures below come from one run of `bash .ci/run` on a clean clone at the head of this work, with an empty
-HOME, on 8 cores: the sign-off part took 1734 s and the whole run 1956 s, and it ended `SIGNOFF OPEN` with the
-project's tests passing. Every figure is from the schematic
-with estimated wire loads: no block is drawn yet, so the rows that ask for the extracted array run on the
-schematic array and the layout stays open.
+Every figure is from the schematic with estimated wire loads, since no block is drawn yet. The rows that ask for
+the extracted array run on the schematic array, and the layout stays open. The whole-loop, rw and retention
+figures come from one run of `bash .ci/run` on a clean clone of commit a6942eb with an empty HOME on 8 cores
+(sign-off six runs at a time). That run had not finished when this table was written: its search, rw and
+retention runs had, and the other rows name the `signoff sim` run that made them. The canary_margin,
+canary_flip_time, regulator and hold figures come from runs made while the regulator was being finished, on
+the final bias circuit. The CI run was not seen to its end, so its wall time is not known here.
 
-| Row | Limit | Figure | Worst at | Status |
-|---|---|---|---|---|
-| rw_checkerboard (bits read back correct) | at least 128 | 128 | every corner | met on the schematic |
-| search_runs (loop-set voltage) | 320 to 920 mV | not measured | | open: stopped at 5 min in CI |
-| retention_256 (bits after 5 us of sleep) | at least 256 | not measured | | open: stopped at 5 min in CI |
-| canary_margin (first canary above worst cell) | at least 40 mV | 93.2 mV | fs_hot, sample 3 | met on the schematic |
-| model_agreement | at most 20 mV | not measured | | open: no model yet |
-| regulator_accuracy | at most 15 mV | 5.33 mV | ss_cold, sample 2 | met on the schematic |
-| regulator_phase_margin | at least 45 deg | 78.9 deg | ff_hot | met on the schematic |
-| regulator_gain_margin | at least 10 dB | 13.7 dB | tt | met on the schematic |
-| wakeup | at most 2 us | not measured in CI (0.569 us at tt in a long run) | | open: stopped at 5 min in CI |
-| sleep_current | at most 3 uA | not measured | | open: stopped at 5 min in CI |
-| sleep_current_hot (stretch) | at most 6 uA | not measured | | stretch, gates nothing |
-| macro_function | at least 256 | not measured | | open: stopped at 5 min in CI |
-| logic_bench, logic_reset | 0 | 0, 0 | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not measured | | open: no flow script yet |
-| canary_flip_time (project) | at most 2 us | 1.82 us | ss_cold | met on the schematic |
-| hold_undershoot (project) | at most 10 mV | 2.54 mV | ff_hot | met on the schematic |
-| hold_settle_error (project) | at most 15 mV | 8.09 mV | fs_hot | met on the schematic |
-| hold_inflow (project) | at most 0.1 uA | 0.00012 uA | ff_hot | met on the schematic |
-| column_inflow (project) | at most 0.1 uA | 0 uA | ff_hot | met on the schematic |
+| Row | Limit | Figure | Worst at | Status | Run |
+|---|---|---|---|---|---|
+| rw_checkerboard | at least 128 bits | 128 | every corner | met | CI |
+| search_runs (loop-set voltage) | 320 to 920 mV | 501 to 761 mV at four corners; 0 at fs_hot | fs_hot | open: testbench clock stuck after sleep entry | CI |
+| retention_256 | at least 256 bits | 256 where the run finished; 0 in ff_hot sample 1 | ff_hot, sample 1 | open: same testbench fault | CI |
+| canary_margin | at least 40 mV | 85.6 mV | fs_hot, sample 4 | met | drv, 5 samples, every corner |
+| model_agreement | at most 20 mV | none | | open: no model yet | |
+| regulator_accuracy | at most 15 mV | 8.99 mV | ss_cold, sample 2 | met | regulator_dc, 5 samples, every corner |
+| regulator_phase_margin | at least 45 deg | 66.7 deg | ff_hot | met | regulator_ac, every corner |
+| regulator_gain_margin | at least 10 dB | 12.2 dB | ss_cold | met | regulator_ac, every corner |
+| wakeup | at most 2 us | 0.581 us | sf_hot | met | wake, every corner |
+| sleep_current | at most 3 uA | 1.66 uA | tt | met | sleep at tt, tt and ff_hot |
+| sleep_current_hot (stretch) | at most 6 uA | 2.56 uA | ff_hot | met | sleep at ff_hot |
+| macro_function | at least 256 bits | 256 | tt | met | macro at tt |
+| logic_bench, logic_reset | 0 | 0, 0 | | met | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | open: no flow script yet | |
+| canary_flip_time | at most 2 us | 1.59 us | ss_cold | met | canary_flip, every corner |
+| hold_undershoot | at most 10 mV | 7.16 mV | ss_cold | met | hold, every corner |
+| hold_settle_error | at most 15 mV | 2.10 mV | ss_cold | met | hold, every corner |
+| hold_inflow | at most 0.1 uA | 0.00006 uA | ff_hot | met | hold |
+| trial_undershoot | at most 10 mV | 1.52 mV | ff_hot | met | hold, every corner |
+| trial_overshoot | at most 5 mV | 3.86 mV | ss_cold | met | hold, every corner |
+| hold_timer_length | 7.5 to 12 us | 7.65 to 11.64 us | ff_hot, ss_cold | met | hold_timer, every corner |
+| hold_timer_idle | at most 1 nA | 0.33 nA | ff_hot | met | hold_timer, every corner |
+| hold_timer_clk_req | 0 errors | 0 | | met | hold_timer, every corner |
+| column_inflow | at most 0.1 uA | 0 uA | ff_hot | met | column_hold |
+| column_sleep_leakage | at most 20 nA | 1.52 nA | ff_hot | met | column_hold |
 
-The canary margin row sweeps each mismatch sample at 0 C and at 70 C and takes the worst of the four SKEW
-settings, because the code can be calibrated at one end of the temperature range and used at the other.
+The last eleven rows are the project's own. The canary margin row sweeps each mismatch sample at 0 C and at
+70 C and takes the worst of the four SKEW settings, because the code can be calibrated at one end of the
+temperature range and used at the other. The sleep current leaves out the controller's leakage, since the
+controller is RTL in co-simulation.
 
 ### Whole-loop testbenches
 
 The search, retention, wake, sleep and macro testbenches simulate the whole circuit with the controller in
-co-simulation. ngspice needs about 119 s per simulated microsecond for the reduced array at tt (a 2.5 us run of
-the wake testbench: about 31 time points per clock cycle at about four Newton iterations each, with the
-device evaluation taking three quarters of the time). A calibration is about 2,400 clock cycles, so one search
-takes hours and the macro testbench with the full array longer still. CI stops these five testbenches at 5
-minutes and their rows stay open. `make macro` and `make long` run them to the end through a configuration
-that raises every time-out a hundredfold. One long run has finished: the wake testbench at tt
-(`signoff sim build/long.toml wake --corner tt`, about 23 minutes) wrote word 0, entered sleep through the
-discharge, the comparator trip and the settle window at code 31, woke, and read word 0 back correct 0.569 us
-after the sleep request fell (limit 2 us), 29 clock edges. The canary search, the retention read-back and the
-sleep current have no transistor-level figure yet.
+co-simulation. Their clock stops while CLK_REQ is low and their pins follow the macro's handshake, so a
+calibration costs about 237 clocked cycles and seven timed holds. Each whole-loop run prints its clocked cycles
+and time points, and CI prints them with the run time of every run.
+
+| Testbench | Clocked cycles | Time points | Seconds, one thread | Run |
+|---|---|---|---|---|
+| search at tt | 237 | about 15,000 | 685 to 760 | search at tt; retention's search in CI |
+| search at fs_hot (did not finish) | 237 | 26,047 | 968 | CI |
+| macro at tt | 315 | 19,175 | 1,551 | macro at tt |
+| wake at ff_hot | 81 | 4,378 | 255 | wake |
+| sleep at tt | 18 | 2,208 | 160 | sleep |
+| rw at ff_hot | 34 | 2,422 | 225 | rw |
+
+One search at tt takes 11 to 13 CPU minutes, within the 15 that the plan allows. CI is longer than the
+60 minutes that the plan aims at on 8 cores, mostly because each of the ten retention runs runs its own search.
 
 ## Build and check
 
@@ -121,9 +136,9 @@ off; `SIGNOFF OPEN` means that every failing item is on the open-items list, sig
 
 | Command | What it does |
 |---|---|
-| `make macro` | the main job: builds the controller and pin schedules, then runs the whole-macro testbench at tt and prints its figures |
-| `make ci` | what CI runs (`bash .ci/run`): build, `signoff run` on every configuration in signoff/, the open items, and the tests |
-| `make test` | the project's own tests: the Python measurement and schedule code, and the controller co-simulation in ngspice |
+| `make macro` | the main job: builds the controller and the pin drivers, then runs the whole-macro testbench at tt and prints its figures (about 25 CPU minutes) |
+| `make test` | the project's own tests: the Python measurement and pin-driver code, and the controller co-simulation in ngspice |
+| `make ci` | what CI runs (`bash .ci/run`): build, `signoff run` on every configuration in signoff/, the run cost of every whole-loop run, the open items, and the tests |
 
 ## Layout of the repository
 
@@ -132,11 +147,10 @@ off; `SIGNOFF OPEN` means that every failing item is on the open-items list, sig
 | cells/ | one block a file, hand-written SPICE |
 | rtl/ | the controller |
 | tb/ | the controller's self-checking Icarus testbench |
-| benches/ | ngspice testbenches, the pin schedules and the search and retention scripts |
+| benches/ | ngspice testbenches, the testbench harness with its gated clock, the pin-driver generator and the search and retention scripts |
 | signoff/ | the sign-off configuration, the locked limits (copied, never edited) and the open items |
 | doc/ | block ports, design review, design notes |
 | tests/ | tests of the project's own code, with their inputs in tests/cases |
 
 benches/core_rw.sp drives the array and periphery from bench sources without the controller. It was used to
-bring up the periphery (128 of 128 bits at tt and fs_hot, about 10 CPU minutes each) and is run by hand; it is
-no sign-off row.
+bring up the periphery and the shared column gate driver and is run by hand; it is no sign-off row.
