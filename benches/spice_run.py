@@ -71,7 +71,7 @@ def run(deck, name, replace=None, folder=None):
     folder = Path(folder or os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     body = inline(deck, replace or {})
-    # The pin buffers are kit cells, which the netlist of a command bench does not carry.
+    # The controller's output buffers are kit cells, which the netlist of a command bench does not carry.
     text = [f"* {name}", f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
             *link_cosim(body[1:], folder)]
     deck_file = folder / f"{name}.sp"
