@@ -152,8 +152,7 @@ is on the open-items list (signoff/pending) and says so.
      - blocks the search and makes the retention and sleep rows pass falsely
      - The comparator may set the latch only once reg_late, which follows REG_EN by 205 to 350 ns, is high,
        about 100 to 250 ns after DIS_EN.
-     - search at every corner (trials back to back; exposure_us and band_misses); hold (discharge_us). One
-       retention run (ss_cold, sample 2) slept at 1.26 V as this case predicts, so the case is open
+     - search at every corner (trials back to back; exposure_us and band_misses); hold (discharge_us)
    * - 22
      - If the timer's detector were left at its tripped level while START is low, the next START would end at
        once and every second trial would abort.

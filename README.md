@@ -78,7 +78,7 @@ run of the same design that made them. The CI run was not seen to its end, so it
 |---|---|---|---|---|---|
 | rw_checkerboard | at least 128 bits | 128 | every corner | met | CI |
 | search_runs (loop-set voltage) | 320 to 920 mV | 501 to 761 mV at four corners; 0 at fs_hot | fs_hot | open: testbench clock stuck after sleep entry | CI |
-| retention_256 | at least 256 bits | 256 where the run finished; 0 in ff_hot sample 1 | ff_hot, sample 1 | open: same testbench fault | CI |
+| retention_256 | at least 256 bits | 256 in 5 of 10 runs; the others stopped (stuck testbench clock, false operating point of the bias string) | ff_hot, ss_cold, sf_hot, tt | open | CI |
 | canary_margin | at least 40 mV | 92.0 mV | fs_hot, sample 1 | met | CI (drv, 5 samples, every corner) |
 | model_agreement | at most 20 mV | none | | open: no model yet | |
 | regulator_accuracy | at most 15 mV | 8.99 mV | ss_cold, sample 2 | met | CI (regulator_dc, 5 samples, every corner) |

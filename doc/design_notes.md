@@ -223,10 +223,11 @@ machine while other runs shared it.
   reached its 200 us limit without finishing. The macro testbench at tt and the search at the other corners
   restarted after the same kind of stop. The inertial delay came in for review case 27. The likely fix is
   transport delay again, whose short low pulse is harmless, or a clock gate that holds its own state.
-- **One retention run slept at 1.26 V** (ss_cold, mismatch sample 2, CI run), far above code 31, as if the trip
-  latch had set at the start of the sleep entry and stopped the discharge (review case 21). The comparator
-  may set the latch only once reg_late is high, 205 to 350 ns after REG_EN, and in that sample its output may
-  still show the previous trip then. No trace of that run was kept, so the cause is not confirmed.
+- **Four of the ten retention runs stopped in their search's operating point** (CI run: tt sample 1, ss_cold
+  sample 2 and sf_hot samples 1 and 2). Gmin and source stepping failed and ngspice printed values out of range
+  for the poly bias string, the false operating point of res_xhigh_po that the regulator testbenches avoid
+  with nodesets on every DAC tap and on the bias string. The whole-loop decks have no such nodesets yet. One
+  of them (ss_cold sample 2) then ran its calibration from that state and slept at 1.26 V.
 - **The canaries sit far above the array.** The first canary fails 150 to 290 mV above the worst cell at the
   default SKEW (drv), so the loop sets VDDAR at 480 to 760 mV over corners, well above the array's floor.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
