@@ -71,8 +71,7 @@ Every figure is from the schematic with estimated wire loads, since no block is 
 the extracted array run on the schematic array, and the layout stays open. The whole-loop, rw and retention
 figures come from one run of `bash .ci/run` on a clean clone of commit a6942eb with an empty HOME on 8 cores
 (sign-off six runs at a time). That run had not finished when this table was written: its search, rw and
-retention, drv, regulator, canary_flip and column_hold runs had, and the other rows name the `signoff sim`
-run of the same design that made them. The CI run was not seen to its end, so its wall time is not known here.
+other runs had, and macro_function names the `signoff sim` run of the same design that made it. The CI run was not seen to its end, so its wall time is not known here.
 
 | Row | Limit | Figure | Worst at | Status | Run |
 |---|---|---|---|---|---|
@@ -84,21 +83,21 @@ run of the same design that made them. The CI run was not seen to its end, so it
 | regulator_accuracy | at most 15 mV | 8.99 mV | ss_cold, sample 2 | met | CI (regulator_dc, 5 samples, every corner) |
 | regulator_phase_margin | at least 45 deg | 66.7 deg | ff_hot | met | CI |
 | regulator_gain_margin | at least 10 dB | 12.2 dB | ss_cold | met | CI |
-| wakeup | at most 2 us | 0.581 us | sf_hot | met | wake, every corner |
-| sleep_current | at most 3 uA | 1.66 uA | tt | met | sleep at tt, tt and ff_hot |
-| sleep_current_hot (stretch) | at most 6 uA | 2.56 uA | ff_hot | met | sleep at ff_hot |
+| wakeup | at most 2 us | 0.581 us | sf_hot | met | CI |
+| sleep_current | at most 3 uA | 1.66 uA | tt | met | CI |
+| sleep_current_hot (stretch) | at most 6 uA | 2.58 uA | ff_hot | met | CI |
 | macro_function | at least 256 bits | 256 | tt | met | macro at tt |
-| logic_bench, logic_reset | 0 | 0, 0 | | met | logic |
+| logic_bench, logic_reset | 0 | 0, 0 | | met | CI |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | open: no flow script yet | |
 | canary_flip_time | at most 2 us | 1.60 us | ss_cold | met | CI |
-| hold_undershoot | at most 10 mV | 7.16 mV | ss_cold | met | CI at four corners, hold at fs_hot |
-| hold_settle_error | at most 15 mV | 2.10 mV | ss_cold | met | hold, every corner |
-| hold_inflow | at most 0.1 uA | 0.00006 uA | ff_hot | met | hold |
-| trial_undershoot | at most 10 mV | 1.52 mV | ff_hot | met | hold, every corner |
-| trial_overshoot | at most 5 mV | 3.86 mV | ss_cold | met | hold, every corner |
-| hold_timer_length | 7.5 to 12 us | 7.65 to 11.64 us | ff_hot, ss_cold | met | hold_timer, every corner |
-| hold_timer_idle | at most 1 nA | 0.33 nA | ff_hot | met | hold_timer, every corner |
-| hold_timer_clk_req | 0 errors | 0 | | met | hold_timer, every corner |
+| hold_undershoot | at most 10 mV | 7.16 mV | ss_cold | met | CI |
+| hold_settle_error | at most 15 mV | 2.10 mV | ss_cold | met | CI |
+| hold_inflow | at most 0.1 uA | 0.00006 uA | ff_hot | met | CI |
+| trial_undershoot | at most 10 mV | 1.52 mV | ff_hot | met | CI |
+| trial_overshoot | at most 5 mV | 3.86 mV | ss_cold | met | CI |
+| hold_timer_length | 7.5 to 12 us | 7.65 to 11.64 us | ff_hot, ss_cold | met | CI |
+| hold_timer_idle | at most 1 nA | 0.33 nA | ff_hot | met | CI |
+| hold_timer_clk_req | 0 errors | 0 | | met | CI |
 | column_inflow | at most 0.1 uA | 0 uA | ff_hot | met | CI |
 | column_sleep_leakage | at most 20 nA | 1.52 nA | ff_hot | met | CI |
 
