@@ -69,7 +69,7 @@ latches the trip for the controller, which checks it once the clock runs again.
 
 Every figure is from the schematic with estimated wire loads, since no block is drawn yet. The rows that ask for
 the extracted array run on the schematic array, and the layout stays open. The figures come from one run of
-`bash .ci/run` on a clean clone of commit a6942eb with an empty HOME on 8 cores (sign-off six runs at a time).
+`bash .ci/run` on a clean clone of commit a6942eb with an empty HOME on 8 cores (sign-off six runs at a time; CI now runs seven).
 That run had not finished when this table was written. Every run but the macro testbench's had ended, so
 macro_function names the `signoff sim` run of the same design that made it, and the run's wall time is not
 known here (more than 80 minutes).
