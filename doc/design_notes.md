@@ -56,141 +56,16 @@ design now.
   low, about 12 us at ss_cold. The hold timer now takes the calibration flag (SKEW_EN) and gives the clock
   back whenever a sleep entry's request falls, and the controller restores at the next edge.
 - **The testbench clock left a short low pulse each time it stopped** right after a rising edge, because XSPICE
-  gates default to transport delay. The clock gate's delay is inertial.
-
-## Array and canary row
-
-- **A pull-up of L = 0.5 um or more left the 6T cell without two stable states at 0.6 V.** pfet_01v8 has a
-  threshold near 1 V at that length. The pull-up is short again.
-- **The worst-cell retention voltage at fs_hot was 424 mV** (margin -31 mV), because an L = 0.15 um pull-up
-  leaked against the slow NMOS. The pull-up is 0.42/0.25 um.
-- **A DC sweep of VDDAR gave wrong retention voltages.** Newton put latches into the wrong state after the write
-  steps and after other cells flipped, and gmin stepping scrambled cells. The drv testbench lowers VDDAR in a slow
-  transient ramp (4 s for the array, within 2 mV of a 40 s ramp) and stops at the first lost cell.
-- **Trapezoidal ringing after long ramp steps knocked idle cells to metastable points** when the canaries flipped,
-  which read as a false 546 mV retention voltage at ff_hot. The ramps use Gear integration, and the skew bias is
-  off while the array is ramped.
-- **The temperature loop of the drv testbench never changed the temperature**, because its loop variable `temp`
-  is also an ngspice option. The variable is `tc`.
-- **A canary at one leaker unit took more than 10 us to flip**, because QB rose through a weak 0.84/0.3 um
-  pull-up. The QB-side pull-up is short, the QB-side pass gate and pull-down are stronger, and the leaker unit is
-  0.5/4 um.
-- **The highest first canary failure reached 0.92 V** (sf at 0 C), above the 0.86 V range. The Q-side pull-up was
-  tuned down.
-- **The sense amplifier kicked back onto the bit lines** because its tail fired on SAE before the always-on
-  isolation gate rose. The tail is driven from the isolation gate.
-- **KLU stalled the static testbenches** (over 5 min on a drv deck that Sparse runs in 6 s). The drv, canary flip
-  and column hold decks select Sparse in their control section.
-
-## Hold timer
-
-- **A MIM timing capacitor spread the timer length from 7.3 us at ff_hot to 15.9 us at ss_cold.** The cap
-  corner moves the MIM capacitance by about 11% in the same direction as the bias level and the bias resistor.
-  The capacitor is four NMOS gates, whose charge at the threshold falls where the threshold rises, and the
-  length runs from 7.65 to 11.64 us (hold_timer at the five corners).
-- **An off pfet_01v8 of 0.84/0.15 um leaks about 21 nA at ff_hot.** The timer's logic PMOS are pfet_01v8_hvt,
-  and the timer draws at most 0.33 nA once it has ended.
-- **The DONE latch fell back while START was still high.** ngspice flipped the cross-coupled NOR pair in one
-  large step, and the mirror cut removed the latch's own set input. There is no latch now. Once the detector
-  trips, the ramp is pulled to VDD, so the timing capacitor holds DONE and only START clears it.
-- **DONE chattered on its rising edge.** The detector node is a few fF driven by about 100 nA and took kicks
-  from the mirror cut. A Schmitt trigger and 75 fF on the node fixed it.
-- **DONE pulsed high while VDD came up**, because the detector node lagged VDD. The DONE stage is gated by START.
-- **Four series-pair sink units kicked NBIAS by 22 mV at each START.** A single series pair halves the coupled
-  charge (12 to 15 mV).
-
-## Columns
-
-- **The per-column HOLD gates leaked 3.1 uA from VDD at ff_hot in hold.** An off pfet_01v8 leaks about
-  23 nA/um at ff, 70 C and 1.98 V. One shared column_gate driver cut this to 1.9 uA, and HVT devices for every
-  PMOS that is off in HOLD (the DOUT clamp's ISO device included) brought it to 1.5 nA (column_hold at ff_hot).
-- **The canary testbenches ran the leakers about 15% below the macro's current.** drv and canary_flip mirrored
-  the leakers from a resistor and diode of their own, not from the regulator's bias string. A leaker unit drew
-  48.6 nA against 57.3 nA at tt, so the canaries failed 8 to 12 mV low and flipped 10 to 15% late. Both
-  testbenches take NBIAS from the regulator now.
-- **Adding devices to a mismatch testbench moved its worst sample by about 10 mV**, because mismatch is drawn
-  device by device and every sample became a different die. Before-and-after comparisons of a bias change use
-  the nominal canary_flip figures.
-
-## Retention loop
-
-- **A bias mirror gave half its intended current.** A W = 2 um device against a W = 1 um unit is not twice the
-  current, because the kit bins its models by width. Mirrors are built from repeated unit devices.
-- **The first stage of the error amplifier went into triode at code 0** (14.6 mV offset), because the second-stage
-  gate needed 0.57 V against a 0.625 V tail. The second stage runs at a lower current density.
-- **At code 0 with a 4 uA load the first stage railed** (loop gain 0.018). The header is eight times the load
-  diode and the second stage has four units.
-- **Cc returned to the first-stage mirror diode oscillated at about 800 kHz.** The Miller current reaches the
-  first-stage output through a pole at gm(diode)/Cc, which sat at the unity-gain frequency gm(input)/Cc, so the
-  phase lead was about 20 deg. The inherited path (first stage, NMOS gain device, PMOS diode, header) had no Cc
-  placement that was both stable and fast. A symmetrical OTA now drives the header gate directly, so the header
-  is the second stage, and Cc (2 pF) with Rz (about 600 kohm) runs from VDDAR to the header gate. That wraps the
-  header's own inversion, so the Miller loop is negative.
-- **DC solves of the closed loop fell back to gmin stepping** and the res_xhigh_po model printed range errors in
-  direct Newton. The accuracy testbench steps the code in a transient instead.
-- **The loop-gain bench read L = -173 at DC** with the H/(1 - H) method, because of finite CMRR. The loop gain is
-  taken by cancelling the header gm instead.
-- **The comparator never tripped at ff_hot**, because its pair output stayed below the tail (about 0.6 V at
-  code 0). It is a symmetrical comparator now, with a rail-to-rail output.
-- **The comparator tripped 60 to 100 mV above VDAC with a delay of 40 to 50 ns.** A 4:1 width ratio did not give
-  the intended offset, and the SENSE diode started from 0 V. A 2:1 ratio, standing diode currents and a 2 uA tail
-  fixed both.
-- **The discharge started about 1.5 us late.** Switching a large current-source gate onto the bias line kicked it
-  to VDD. The discharge sources are switched at short length.
-- **At hold entry Cc lifted the header gate to 2.1 V, and at release the gate stepped by 70 mV.** The replica now
-  holds both the header gate and the Cc side of Rz while DIS_EN is high.
-- **The error amplifier starved after the comparator tripped**, because the falling VDDAR dragged the tail
-  through the gate-to-well capacitance of the input pair. The pair's n-well is on VDD.
-- **The header-gm loop break read a phase margin of -58 deg** for a loop that was stable in transient, since the
-  path through the amplifier and Cc is a positive loop once the header gm is cancelled. The loop is broken at the
-  amplifier's feedback input gm.
-- **The amplifier offset was about 11 mV sigma**, shared by the pair and both mirrors. Each is 32 to 64 um2 now.
-- **The hold settle error was 18 to 74 mV** with VDDAR at 8.8 pF. The decap is two units.
-- **With a 200 to 300 nA tail the header gate wound up and the hold undershoot reached 11 to 23 mV**, while at
-  100 nA fs_hot settled too slowly. The tail is 160 nA, which is a compromise.
-- **The hold testbench took 330 to 600 s** with clocked kit flops and then a transmission-line delay. It uses an
-  RC delay and a kit latch for the controller's synchroniser delay.
-- **hold_undershoot missed at ff_hot (13.8 mV).** The idle NMOS mirror diode of the amplifier had no current
-  during the discharge and recovered slowly after release, so VDDAR was still 5 to 15 mV low at the settle point.
-  A 50 nA standing feed into both mirror diodes and a 220 nA tail fixed it (2.5 mV at ff_hot).
-- **The canary leakers draw more than the loop was first tuned for** (about 2.4 uA at the default SKEW and 5.6 uA
-  at seven units, against 1.3 uA). The stability testbench uses 6 uA now, and the loop holds 13.6 dB of gain
-  margin at ss_cold.
-
-- **The first long wake run reported eight wrong bits.** It took the first clock edge after DOUT1 rose as the
-  valid point, but DOUT shows the output latch's power-up word as soon as ISO falls, before the first read. The
-  testbench now takes the first edge after the sleep request falls at which the whole word is right.
-
-- **Released at the trip, the header gate jumped about 100 mV and VDDAR fell 23 mV below code 16 at tt.** The
-  discharge had saturated the amplifier, and its slew current crossed Rz as soon as the gate was let go. While
-  parked, the amplifier input now sits on VDAC, so the amplifier leaves the discharge balanced.
-- **Moving the amplifier input to VDAC at DIS_EN put VDAC 270 mV high**, still 18 mV high 0.6 us later, because
-  the input gate came down from VDD and dumped its charge into the DAC tap. The input stays on VDAC from REG_EN
-  low until the trip.
-- **With the bias started at REG_EN, VDDAR rose 90 mV above the code after the trip.** The amplifier's PMOS mirror
-  starts from VDD and needs about 3.5 us, longer than a discharge. The bias and the amplifier run at all times.
-- **At ss_cold and code 31, VDDAR undershot by 36 mV.** At DIS_EN the replica pulled Cc from VDD and dragged VDDAR
-  down at up to 4.6 V/us, so the comparator delay cost 60 mV. Cc is parked from REG_EN low.
-- **After the trip, VDDAR crept 5 to 20 mV above the code**, because the Cc current of the discharge ran through
-  the replica. Four bias units feed the Cc side during the discharge, and only that side is held.
-- **Switching the replica off at the trip kicked SKA, SKB, SKC and NBIAS down by about 25 mV**, which cut the
-  canary load and lifted VDDAR by up to 25 mV. The replica runs until DIS_EN falls.
-- **The preset ran 19% strong at fs_hot and 13% weak at ss_cold with seven units**, because a W1/L1 device tracks
-  the L = 4 leaker poorly at fs. The canary part mixes W1/L1 and W0.5/L1 devices, with counts set on the hold
-  testbench.
-- **At ff_hot the trip latch stayed half set and VDDAR fell to 0 V.** Switched off by the latch, the comparator
-  dropped its output before the latch had flipped. The comparator stays on for the whole timed hold.
-- **reg_late stayed low at ff_hot because its res_xhigh_po sat at 4 kV**, a false operating point of the poly
-  model. The comparator's arming delay is a bias current into a MOS capacitor.
-- **Hold cases started with VDAC at 0.077 V or 2.3 V**, and one run stopped on a power overflow in the bias
-  string, both false operating points of the poly string after gmin stepping. The hold, regulator_dc and
-  regulator_ac testbenches set nodesets on every DAC tap and on the bias string.
-- **regulator_dc with the array read 1.15 uA of load instead of 2 nA and took 8 minutes a run.** An operating
-  point leaves symmetric bitcells metastable, and every closed-loop operating point fell back to gmin stepping.
-  The cells start from an initial condition and the codes step in one transient.
-- **The skew lines pulled NBIAS down by 11 to 42 mV when calibration started,** and the leaker current needed 6 to
-  10 us to come back within 10%, so the first trial ran with weak leakers. The controller lets one timer length
-  pass with the clock stopped between SKEW_EN and the first trial.
+  gates default to transport delay. An inertial delay on the clock gate removed the pulse but then left the
+  clock stuck low after a sleep entry (search at fs_hot and retention at ff_hot sample 1 in the CI run at
+  commit a6942eb), so the pending fall was not cancelled as expected. The clock now stops through a run flag
+  that CLK_REQ sets at once and that is cleared only at a falling edge of the clock, as behind a latch-based
+  clock gate. A stop therefore never cuts a pulse short, and the macro sees one more cycle after CLK_REQ falls
+  (246 clocked cycles for a search against 237). Both runs finished after the change.
+- **Four retention searches stopped in the operating point** (tt sample 1, ss_cold sample 2, sf_hot samples 1
+  and 2 in the same CI run). Gmin and source stepping failed with the poly bias string's resistor model out of
+  range, the false operating point that the regulator testbenches avoid with nodesets. The harness now sets the
+  same nodesets on every DAC tap and on the bias string.
 
 ## Simulation cost
 
@@ -209,25 +84,19 @@ machine while other runs shared it.
 | rw at ff_hot, full array | 34 | 2,422 | | | 225 |
 
 - The first-cut rows are the review's measurement of the search testbench cut to 6 us and its extrapolation.
-- In the search with timed holds about half of the points fall in the seven timed holds (1,050 to 1,350 each,
-  most of them in the discharge and the settling, about 10 a microsecond in the exposure) and half in the 242
-  clocked cycles. Iterations are about 4.4 a point, and device evaluation is three quarters of the time.
+- In the search with timed holds about half of the points fall in the eight timed holds and half in the
+  clocked cycles (search at tt, 246 cycles, 15,621 points). A timed hold takes exactly one point every 10 ns,
+  because ngspice caps the step at the print step of `.tran 10n` when no maximum step is given.
+- A larger maximum step does not help as things stand. With 100 ns or 1 us and the loose truncation tolerance
+  (xtrtol=7) the discharge overran its trip and the calibration failed (code 31, CAL_FAIL). With the default
+  tolerance the run took more points than before (17,524 to 24,838 at 10 ns to 100 ns). Gear integration at
+  10 ns gave the same code, loop-set voltage and point count as trapezoidal in 8 % less time (693 s against
+  757 s), and was not taken up, since it was run at tt only.
 - The whole-loop testbenches print clocked_cycles and time_points, and CI prints a table of both with the run
   time of every whole-loop run.
 
 ## Open
 
-- **The testbench clock stuck low after a sleep entry** in the search testbench at fs_hot (CI run): SLEEP_ACK
-  stopped the clock 1.5 ns after a rising edge, the pending fall 10 ns later was not cancelled although the
-  clock gate's delay is inertial, and the clock stayed low when CLK_REQ rose again 5 us later, so the run
-  reached its 200 us limit without finishing. The macro testbench at tt and the search at the other corners
-  restarted after the same kind of stop. The inertial delay came in for review case 27. The likely fix is
-  transport delay again, whose short low pulse is harmless, or a clock gate that holds its own state.
-- **Four of the ten retention runs stopped in their search's operating point** (CI run: tt sample 1, ss_cold
-  sample 2 and sf_hot samples 1 and 2). Gmin and source stepping failed and ngspice printed values out of range
-  for the poly bias string, the false operating point of res_xhigh_po that the regulator testbenches avoid
-  with nodesets on every DAC tap and on the bias string. The whole-loop decks have no such nodesets yet. One
-  of them (ss_cold sample 2) then ran its calibration from that state and slept at 1.26 V.
 - **The canaries sit far above the array.** The first canary fails 150 to 290 mV above the worst cell at the
   default SKEW (drv), so the loop sets VDDAR at 480 to 760 mV over corners, well above the array's floor.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
