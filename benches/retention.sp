@@ -3,7 +3,9 @@ Niakeep retention: full array written with a checkerboard, 5 us of sleep at the 
 .include harness.inc
 .model driver d_state(clk_delay=1n reset_delay=1n state_file="$ROOT/build/bench/retention.state" reset_state=0)
 .param sleep_time=5u
-.tran 10n 200u
+* A run ends when the driver raises finish, about 17 us in at tt. The hard limit of 40 us ends a run that never
+* sees the handshake with no bits counted, after about 4,000 points of the full array (about 8 CPU minutes).
+.tran 10n 40u
 .control
 set num_threads=1
 set xtrtol=7

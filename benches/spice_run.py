@@ -76,12 +76,15 @@ def run(deck, name, replace=None, folder=None):
             *link_cosim(body[1:], folder)]
     deck_file = folder / f"{name}.sp"
     deck_file.write_text("\n".join(text) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
-    return figures(done.stdout)
+    # The log is written line by line while ngspice runs, so that a run stopped from outside leaves what it had
+    # printed.
+    out_file, err_file = folder / f"{name}.log", folder / f"{name}.err"
+    with open(out_file, "w") as out, open(err_file, "w") as err:
+        code = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck_file.name], cwd=folder, stdout=out, stderr=err).returncode
+    printed, complaints = out_file.read_text(errors="replace"), err_file.read_text(errors="replace")
+    if code != 0 or ERROR.search(printed) or ERROR.search(complaints):
+        raise SimulationError(f"{name}: ngspice failed, see {out_file} and {err_file}")
+    return figures(printed)
 
 
 def need(found, *names):

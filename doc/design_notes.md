@@ -64,8 +64,22 @@ design now.
   (246 clocked cycles for a search against 237). Both runs finished after the change.
 - **Four retention searches stopped in the operating point** (tt sample 1, ss_cold sample 2, sf_hot samples 1
   and 2 in the same CI run). Gmin and source stepping failed with the poly bias string's resistor model out of
-  range, the false operating point that the regulator testbenches avoid with nodesets. The harness now sets the
-  same nodesets on every DAC tap and on the bias string.
+  range, the false operating point that the regulator testbenches avoid with nodesets. The harness then set the
+  same nodesets on every DAC tap and on the bias string. The searches finished after that (every search in the
+  CI run at commit 046b1fc), but the full-array part of retention at tt samples 1 and 2 and ss_cold sample 2
+  still had not finished when the bench's 45 minutes ran out, in that CI run and twice in `signoff sim`.
+- **The full-array operating point never ended under sign-off's ngspice settings.** The same deck read 256 of
+  256 in about 700 s when ngspice ran it without sign-off's start-up file, so it was rerun with that file (HSPICE
+  compatibility, `ngbehavior=hsa`) and its messages read: gmin and source stepping failed, the transient
+  operating point succeeded, and the whole sequence began again at each of XSPICE's alternations between the
+  analog and the event-driven solution, about five minutes each. Nodesets on the internal nodes of all 64 poly
+  resistors did not help (gmin stepping still put the resistor's voltage coefficient out of range), and a
+  transient operating point alone, with gmin and source stepping skipped, failed with a time step too small.
+  The harness now holds the supply and the reference at 0 V at the operating point and ramps them from 20 ns
+  to 120 ns, as at power-up, and the driver starts at 300 ns. The operating point is then found in one gmin
+  pass, the nodesets are gone, and retention at tt sample 1 read 256 of 256 in 695 s (6,205 points). The
+  retention testbench's hard limit is now 40 us instead of 200 us, so a run that never sees the handshake ends
+  in about 8 CPU minutes with no bits counted instead of running out its time.
 
 ## Simulation cost
 
@@ -82,6 +96,14 @@ machine while other runs shared it.
 | wake at ff_hot, timed holds | 81 | 4,378 | | | 255 |
 | sleep at tt, full array | 18 | 2,208 | | | 160 |
 | rw at ff_hot, full array | 34 | 2,422 | | | 225 |
+| search at tt, clock stopped behind a run flag | 246 | 15,509 | | about 1,000 | 757 |
+| search at ss_cold, clock stopped behind a run flag | 246 | 16,741 | | | 629 |
+| macro at tt, clock stopped behind a run flag | 324 | 19,355 | | | 1,165 |
+| wake at tt, clock stopped behind a run flag | 81 | 4,793 | | | 342 |
+| sleep at tt, clock stopped behind a run flag | 18 | 2,074 | | | 160 |
+| rw at tt, clock stopped behind a run flag | 34 | 1,953 | | | 244 |
+| retention at ff_hot, full-array part, samples 1 and 2 | | | | | 611 and 581 |
+| retention at tt sample 1, full-array part, supplies ramped from 0 V | 96 | 6,205 | | | 695 and 719 |
 
 - The first-cut rows are the review's measurement of the search testbench cut to 6 us and its extrapolation.
 - In the search with timed holds about half of the points fall in the eight timed holds and half in the
