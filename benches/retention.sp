@@ -1,5 +1,6 @@
 Niakeep retention: full array written with a checkerboard, 5 us of sleep at the searched code, wake, 16 reads
 .include ../cells/niakeep.spice
+.include power_up.inc
 .include harness.inc
 .model driver d_state(clk_delay=1n reset_delay=1n state_file="$ROOT/build/bench/retention.state" reset_state=0)
 .param sleep_time=5u
@@ -9,7 +10,7 @@ Niakeep retention: full array written with a checkerboard, 5 us of sleep at the 
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(strobe) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
+save v(clk) v(strobe) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15) v(vref)
 stop when v(finish) > 0.9
 run
 
@@ -18,6 +19,11 @@ run
 * never finished, or whose driver gave up, counts no bit.
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
+* A run whose VREF rose above 1.25 V (the reference is 1.2 V at every corner) fell into the false state of the
+* DAC's poly string (design notes) and counts as unfinished.
+let vref_max_mv = vecmax(v(vref)) * 1000
+let finished = finished * (vref_max_mv lt 1250)
+echo vref_max_mv = $&vref_max_mv
 let bits_correct = 0
 let vddar_mv = 0
 if finished

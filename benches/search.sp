@@ -1,5 +1,6 @@
 Niakeep canary search on the reduced array, then sleep at the calibrated code
 .include ../build/cells/niakeep_reduced.spice
+.include supplies_up.inc
 .include harness.inc
 .model driver d_state(clk_delay=1n reset_delay=1n state_file="$ROOT/build/bench/search.state" reset_state=0)
 .param sleep_time=5u
@@ -7,7 +8,7 @@ Niakeep canary search on the reduced array, then sleep at the calibrated code
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(finish) v(abort) v(sleep_ack) v(cal_done) v(xdut.dis_en) v(xdut.timer_done) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.vddar) v(xdut.xarray.xcanary0.q) v(xdut.xarray.xcanary1.q) v(xdut.xarray.xcanary2.q) v(xdut.xarray.xcanary3.q) v(xdut.xarray.xcanary4.q) v(xdut.xarray.xcanary5.q) v(xdut.xarray.xcanary6.q) v(xdut.xarray.xcanary7.q) v(xdut.xarray.xcanary8.q) v(xdut.xarray.xcanary9.q) v(xdut.xarray.xcanary10.q) v(xdut.xarray.xcanary11.q) v(xdut.xarray.xcanary12.q) v(xdut.xarray.xcanary13.q) v(xdut.xarray.xcanary14.q) v(xdut.xarray.xcanary15.q) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail)
+save v(clk) v(finish) v(abort) v(sleep_ack) v(cal_done) v(xdut.dis_en) v(xdut.timer_done) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.vddar) v(xdut.xarray.xcanary0.q) v(xdut.xarray.xcanary1.q) v(xdut.xarray.xcanary2.q) v(xdut.xarray.xcanary3.q) v(xdut.xarray.xcanary4.q) v(xdut.xarray.xcanary5.q) v(xdut.xarray.xcanary6.q) v(xdut.xarray.xcanary7.q) v(xdut.xarray.xcanary8.q) v(xdut.xarray.xcanary9.q) v(xdut.xarray.xcanary10.q) v(xdut.xarray.xcanary11.q) v(xdut.xarray.xcanary12.q) v(xdut.xarray.xcanary13.q) v(xdut.xarray.xcanary14.q) v(xdut.xarray.xcanary15.q) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail) v(vref)
 stop when v(finish) > 0.9
 run
 
@@ -15,6 +16,11 @@ run
 * A run that never finished, or whose driver gave up, prints a loop-set voltage of 0 mV.
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
+* A run whose VREF rose above 1.25 V (the reference is 1.2 V at every corner) fell into the false state of the
+* DAC's poly string (design notes) and counts as unfinished.
+let vref_max_mv = vecmax(v(vref)) * 1000
+let finished = finished * (vref_max_mv lt 1250)
+echo vref_max_mv = $&vref_max_mv
 let code = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(code2)[last] gt 0.8) + 8*(v(code3)[last] gt 0.8) + 16*(v(code4)[last] gt 0.8)
 let cal_fail = v(cal_fail)[last] gt 0.8
 let loop_set_mv = 0

@@ -1,5 +1,6 @@
 Niakeep sleep current: full array held at the reset code, loop idle
 .include ../cells/niakeep.spice
+.include supplies_up.inc
 .include harness.inc
 .model driver d_state(clk_delay=1n reset_delay=1n state_file="$ROOT/build/bench/sleep.state" reset_state=0)
 .param sleep_time=5u
@@ -7,7 +8,7 @@ Niakeep sleep current: full array held at the reset code, loop idle
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) i(vvdd) i(vvref)
+save v(clk) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) i(vvdd) i(vvref) v(vref)
 stop when v(finish) > 0.9
 run
 
@@ -17,6 +18,11 @@ run
 * never finished prints a current far above the limit.
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
+* A run whose VREF rose above 1.25 V (the reference is 1.2 V at every corner) fell into the false state of the
+* DAC's poly string (design notes) and counts as unfinished.
+let vref_max_mv = vecmax(v(vref)) * 1000
+let finished = finished * (vref_max_mv lt 1250)
+echo vref_max_mv = $&vref_max_mv
 let current_ua = 1e6
 let vddar_mv = 0
 if finished

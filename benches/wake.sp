@@ -1,5 +1,6 @@
 Niakeep wake-up: sleep at the reset code, wake, first read of word 0
 .include ../build/cells/niakeep_reduced.spice
+.include supplies_up.inc
 .include harness.inc
 .model driver d_state(clk_delay=1n reset_delay=1n state_file="$ROOT/build/bench/wake.state" reset_state=0)
 .param sleep_time=2u
@@ -7,7 +8,7 @@ Niakeep wake-up: sleep at the reset code, wake, first read of word 0
 .control
 set num_threads=1
 set xtrtol=7
-save v(finish) v(abort) v(sleep) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
+save v(finish) v(abort) v(sleep) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15) v(vref)
 stop when v(finish) > 0.9
 run
 
@@ -17,6 +18,11 @@ run
 * word. A run that never finished, or no match within 60 edges, makes the figure fail by far.
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
+* A run whose VREF rose above 1.25 V (the reference is 1.2 V at every corner) fell into the false state of the
+* DAC's poly string (design notes) and counts as unfinished.
+let vref_max_mv = vecmax(v(vref)) * 1000
+let finished = finished * (vref_max_mv lt 1250)
+echo vref_max_mv = $&vref_max_mv
 let wake_us = 1e6
 let edge = 0
 if finished

@@ -192,9 +192,10 @@ is on the open-items list (signoff/pending) and says so.
      - The testbench clock gate had transport delay, so a clock that stopped right after a rising edge left a
        short low pulse.
      - minor
-     - The gate's delay is inertial. This left the clock stuck low after one sleep entry (search at fs_hot), so
-       the fix is open.
-     - search at fs_hot
+     - The clock stops through a run flag that CLK_REQ sets at once and that is cleared only at a falling edge,
+       as behind a latch-based clock gate. An inertial delay, tried first, left the clock stuck low after one
+       sleep entry (search at fs_hot). The search at fs_hot finished after the change (CI run at commit 046b1fc).
+     - search at every corner; retention and wake (clocked_cycles)
    * - 28
      - If SLEEP_ACK fell only with READY, a sleep request raised again during the restore would stop the clock
        in the middle of it.
@@ -207,4 +208,22 @@ is on the open-items list (signoff/pending) and says so.
      - minor
      - None yet. Listed in signoff/pending.
      - none
+   * - 30
+     - The full array's operating point failed gmin and source stepping under sign-off's ngspice settings, and
+       its transient fallback was repeated at each analog and event-driven pass, so retention at tt never left
+       the operating point within its 45 minutes.
+     - blocks the retention row
+     - The retention testbench's supply and reference are 0 V at the operating point and ramp up from 20 ns
+       to 120 ns, and its driver starts at 300 ns. Its hard limit is 40 us, so a stalled run ends with no bits
+       counted instead of running out its time. The other whole-loop testbenches keep their supplies up: powered
+       up, the search at sf_hot fell into a false state of the DAC's poly string (case 31).
+     - retention at every corner and sample
+   * - 31
+     - The kit's res_xhigh_po model has a negative-resistance branch above about 144 V across one DAC unit, and
+       a Newton step at a code change reached it in one run, driving VREF to 5.7 V and NBIAS from 0.53 to 0.67 V.
+     - makes the search and retention rows fail or pass falsely
+     - None in the circuit, which has no such state. The search testbenches keep their supplies up from the
+       operating point, as in every run in which no search fell into the state. Open: no testbench yet fails a
+       run whose VREF or taps leave the supply range.
+     - search at sf_hot, run powered up (design notes)
 

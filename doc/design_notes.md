@@ -75,11 +75,25 @@ design now.
   analog and the event-driven solution, about five minutes each. Nodesets on the internal nodes of all 64 poly
   resistors did not help (gmin stepping still put the resistor's voltage coefficient out of range), and a
   transient operating point alone, with gmin and source stepping skipped, failed with a time step too small.
-  The harness now holds the supply and the reference at 0 V at the operating point and ramps them from 20 ns
-  to 120 ns, as at power-up, and the driver starts at 300 ns. The operating point is then found in one gmin
-  pass, the nodesets are gone, and retention at tt sample 1 read 256 of 256 in 695 s (6,205 points). The
-  retention testbench's hard limit is now 40 us instead of 200 us, so a run that never sees the handshake ends
-  in about 8 CPU minutes with no bits counted instead of running out its time.
+  The retention testbench now holds the supply and the reference at 0 V at the operating point and ramps them
+  from 20 ns to 120 ns, as at power-up, and its driver starts at 300 ns (power_up.inc). The operating point is
+  then found in one gmin pass, and retention at tt sample 1 read 256 of 256 in 695 s (6,205 points, with and
+  without the nodesets). Its hard limit is now 40 us instead of 200 us, so a run that never sees the handshake
+  ends in about 8 CPU minutes with no bits counted instead of running out its time.
+- **Powered up, the search at sf_hot fell into a false state of the DAC's poly string.** With every whole-loop
+  testbench powered up (CI run at commit ba98772, stopped once this was seen) the search at sf_hot ended at
+  code 2 with the loop set at 964 mV and five band misses, and the search of retention at sf_hot sample 1
+  ended in CAL_FAIL after two trials whose canaries flipped at once. Rerun with the DAC taps saved, sample 1
+  showed VREF driven from 1.2 V to 5.7 V within 7 ns of the controller's first code (0 to 31 at the first
+  clock edge under reset), two taps at about -91 V and +128 V, and NBIAS at 0.67 V instead of 0.53 V, so the
+  hold timer ran 2.1 us and the leakers flipped every canary. The kit's res_xhigh_po body resistance has a
+  voltage term, 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 = -0.1228, that turns negative above about
+  144 V across one DAC unit (l = 22.5 um), and a Newton step at the code change reached that branch, where the
+  unit is a source. The state is no property of the circuit. Holding the controller in reset from 5 ns, so
+  that the code rose with the supply, only moved the fall to the ramp (a tap at 7.4 V at 60 ns). The search,
+  wake, sleep, rw and macro testbenches therefore keep their supplies up from the operating point
+  (supplies_up.inc), as in every run before, in which no search fell into the state; the retention testbench
+  powers up. The state stays open: any code change can reach it, and no testbench checks for it yet.
 
 ## Simulation cost
 
@@ -122,3 +136,5 @@ machine while other runs shared it.
 - **The canaries sit far above the array.** The first canary fails 150 to 290 mV above the worst cell at the
   default SKEW (drv), so the loop sets VDDAR at 480 to 760 mV over corners, well above the array's floor.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
+- **The DAC's poly string has a false state in ngspice** (above): a code change can put a unit on the kit
+  model's negative-resistance branch. No testbench yet fails a run whose VREF or taps leave the supply range.
