@@ -223,7 +223,7 @@ is on the open-items list (signoff/pending) and says so.
        a Newton step at a code change reached it in one run, driving VREF to 5.7 V and NBIAS from 0.53 to 0.67 V.
      - makes the search and retention rows fail or pass falsely
      - None in the circuit, which has no such state. The search testbenches keep their supplies up from the
-       operating point, as in every run in which no search fell into the state. Open: no testbench yet fails a
-       run whose VREF or taps leave the supply range.
-     - search at sf_hot, run powered up (design notes)
+       operating point, as in every run in which no search fell into the state. A whole-loop run whose VREF
+       rises above 1.25 V counts as unfinished, so it fails its row. The state itself stays open.
+     - search, retention, macro, wake and sleep (vref_max_mv); search at sf_hot, run powered up (design notes)
 

@@ -93,7 +93,9 @@ design now.
   that the code rose with the supply, only moved the fall to the ramp (a tap at 7.4 V at 60 ns). The search,
   wake, sleep, rw and macro testbenches therefore keep their supplies up from the operating point
   (supplies_up.inc), as in every run before, in which no search fell into the state; the retention testbench
-  powers up. The state stays open: any code change can reach it, and no testbench checks for it yet.
+  powers up. The state stays open, since any code change can reach it. The search, retention, macro, wake
+  and sleep testbenches now print vref_max_mv and count a run whose VREF rose above 1.25 V as unfinished,
+  so a run in the state fails its row instead of passing falsely (sleep at tt: 1199.3 mV, `signoff sim`).
 
 ## Simulation cost
 
@@ -137,4 +139,4 @@ machine while other runs shared it.
   default SKEW (drv), so the loop sets VDDAR at 480 to 760 mV over corners, well above the array's floor.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
 - **The DAC's poly string has a false state in ngspice** (above): a code change can put a unit on the kit
-  model's negative-resistance branch. No testbench yet fails a run whose VREF or taps leave the supply range.
+  model's negative-resistance branch. A whole-loop run in that state now counts as unfinished.
