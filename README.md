@@ -69,25 +69,24 @@ latches the trip for the controller, which checks it once the clock runs again.
 
 Every figure is from the schematic with estimated wire loads, since no block is drawn yet. The rows that ask for
 the extracted array run on the schematic array, and the layout stays open. The figures come from one run of
-`bash .ci/run` on a clean clone of commit a6942eb with an empty HOME on 8 cores (sign-off six runs at a time; CI now runs seven).
-That run had not finished when this table was written. Every run but the macro testbench's had ended, so
-macro_function names the `signoff sim` run of the same design that made it, and the run's wall time is not
-known here (more than 80 minutes).
+`bash .ci/run` on a clean clone of commit df6d55a with an empty HOME on 8 cores (sign-off seven runs at a
+time), which took 4,823 s and ended SIGNOFF FAIL: retention_256 and canary_margin had runs that failed and
+were not yet on the open-items list. Both rows are on it now, with what failed.
 
 | Row | Limit | Figure | Worst at | Status | Run |
 |---|---|---|---|---|---|
 | rw_checkerboard | at least 128 bits | 128 | every corner | met | CI |
-| search_runs (loop-set voltage) | 320 to 920 mV | 501 to 761 mV at four corners; 0 at fs_hot | fs_hot | open: testbench clock stuck after sleep entry | CI |
-| retention_256 | at least 256 bits | 256 in 5 of 10 runs; the others stopped (stuck testbench clock, false operating point of the bias string) | ff_hot, ss_cold, sf_hot, tt | open | CI |
-| canary_margin | at least 40 mV | 92.0 mV | fs_hot, sample 1 | met | CI (drv, 5 samples, every corner) |
+| search_runs (loop-set voltage) | 320 to 920 mV | 480.6 to 761.4 mV | fs_hot, ss_cold | met | CI |
+| retention_256 | at least 256 bits | 256 in 7 of 10 runs; ff_hot sample 1 read 0 (DAC string in the kit model's false state at power-up); tt sample 2 and ss_cold sample 2 failed in the operating point (kit resistor model error message) | ff_hot, tt, ss_cold | open | CI |
+| canary_margin | at least 40 mV | 92.0 mV in the 20 clean runs; 5 runs failed in the operating point (kit resistor model error message) | fs_hot, sample 1 | open | CI (drv, 5 samples, every corner) |
 | model_agreement | at most 20 mV | none | | open: no model yet | |
 | regulator_accuracy | at most 15 mV | 8.99 mV | ss_cold, sample 2 | met | CI (regulator_dc, 5 samples, every corner) |
 | regulator_phase_margin | at least 45 deg | 66.7 deg | ff_hot | met | CI |
 | regulator_gain_margin | at least 10 dB | 12.2 dB | ss_cold | met | CI |
-| wakeup | at most 2 us | 0.581 us | sf_hot | met | CI |
+| wakeup | at most 2 us | 0.582 us | fs_hot | met | CI |
 | sleep_current | at most 3 uA | 1.66 uA | tt | met | CI |
 | sleep_current_hot (stretch) | at most 6 uA | 2.58 uA | ff_hot | met | CI |
-| macro_function | at least 256 bits | 256 | tt | met | macro at tt |
+| macro_function | at least 256 bits | 256 | tt | met | CI |
 | logic_bench, logic_reset | 0 | 0, 0 | | met | CI |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | open: no flow script yet | |
 | canary_flip_time | at most 2 us | 1.60 us | ss_cold | met | CI |
@@ -111,20 +110,26 @@ controller is RTL in co-simulation.
 
 The search, retention, wake, sleep and macro testbenches simulate the whole circuit with the controller in
 co-simulation. Their clock stops while CLK_REQ is low and their pins follow the macro's handshake, so a
-calibration costs about 237 clocked cycles and seven timed holds. Each whole-loop run prints its clocked cycles
-and time points, and CI prints them with the run time of every run.
+calibration costs 246 clocked cycles and seven timed holds. The retention testbench powers the macro up from
+0 V, since its full array's operating point never ended with the supplies up; the others start with the
+supplies up, since a powered-up search at sf_hot left the DAC's poly string in a false state of the kit's
+resistor model (Design notes, Clock request and testbenches). A run whose VREF rises above 1.25 V counts as unfinished. Each
+whole-loop run prints its clocked cycles and time points, and CI prints them with the run time of every run.
+The figures below are from the CI run at commit df6d55a, seven runs sharing the machine.
 
-| Testbench | Clocked cycles | Time points | Seconds, one thread | Run |
-|---|---|---|---|---|
-| search at tt | 237 | about 15,000 | 685 to 760 | search at tt; retention's search in CI |
-| search at fs_hot (did not finish) | 237 | 26,047 | 968 | CI |
-| macro at tt | 315 | 19,175 | 1,551 | macro at tt |
-| wake at ff_hot | 81 | 4,378 | 255 | wake |
-| sleep at tt | 18 | 2,208 | 160 | sleep |
-| rw at ff_hot | 34 | 2,422 | 225 | rw |
+| Testbench | Clocked cycles | Time points | Seconds, one thread |
+|---|---|---|---|
+| search, 5 corners | 246 | 13,849 to 16,712 | 685 to 801 |
+| retention's search, 10 runs | 246 | 14,163 to 17,783 | 650 to 836 |
+| retention's full-array part, 7 runs that read back | 96 | 5,894 to 6,331 | 523 to 588 |
+| macro at tt | 324 | 19,321 | 1,520 |
+| wake, 5 corners | 81 | 4,539 to 4,904 | 282 to 329 |
+| sleep at tt and ff_hot | 18 | 1,864 to 2,077 | 160 to 185 |
+| rw, 5 corners | 34 | 1,920 to 1,979 | 233 to 276 |
 
-One search at tt takes 11 to 13 CPU minutes, within the 15 that the plan allows. CI is longer than the
-60 minutes that the plan aims at on 8 cores, mostly because each of the ten retention runs runs its own search.
+One search at tt took 766 s (12.8 CPU minutes) in that run, within the 15 that the plan allows. CI took 80
+minutes, over the 60 that the plan aims at on 8 cores, mostly because each of the ten retention runs runs its
+own search. This is an open item.
 
 ## Build and check
 

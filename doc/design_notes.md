@@ -96,6 +96,10 @@ design now.
   powers up. The state stays open, since any code change can reach it. The search, retention, macro, wake
   and sleep testbenches now print vref_max_mv and count a run whose VREF rose above 1.25 V as unfinished,
   so a run in the state fails its row instead of passing falsely (sleep at tt: 1199.3 mV, `signoff sim`).
+  In the CI run at commit df6d55a the powered-up retention run at ff_hot sample 1 fell into the state during
+  the ramp the other way: VREF at -4.36 V and NBIAS at -0.43 V (rerun with those nodes saved), so the hold
+  timer never ended, the clock stayed stopped after the sleep request and the run read no bits. The guard
+  checks only the upper side, so this run was caught by its stopped clock, not by the guard.
 
 ## Simulation cost
 
@@ -120,6 +124,10 @@ machine while other runs shared it.
 | rw at tt, clock stopped behind a run flag | 34 | 1,953 | | | 244 |
 | retention at ff_hot, full-array part, samples 1 and 2 | | | | | 611 and 581 |
 | retention at tt sample 1, full-array part, supplies ramped from 0 V | 96 | 6,205 | | | 695 and 719 |
+| search at tt, CI at commit df6d55a | 246 | 15,518 | | | 766 |
+| retention's full-array part, powered up, 7 runs, CI at commit df6d55a | 96 | 5,894 to 6,331 | | | 523 to 588 |
+| macro at tt, CI at commit df6d55a | 324 | 19,321 | | | 1,520 |
+| wake, 5 corners, CI at commit df6d55a | 81 | 4,539 to 4,904 | | | 282 to 329 |
 
 - The first-cut rows are the review's measurement of the search testbench cut to 6 us and its extrapolation.
 - In the search with timed holds about half of the points fall in the eight timed holds and half in the
@@ -140,3 +148,9 @@ machine while other runs shared it.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
 - **The DAC's poly string has a false state in ngspice** (above): a code change can put a unit on the kit
   model's negative-resistance branch. A whole-loop run in that state now counts as unfinished.
+- **The kit's poly resistor model prints errors in some operating points, and not in others.** In the CI run
+  at commit df6d55a, five drv runs and the searches of retention at tt sample 2 and ss_cold sample 2 printed
+  'Error: ... out of range for ^' from a DAC unit's res_xhigh_po body during gmin stepping, and sign-off
+  failed those runs. The same decks, unchanged, ran clean in the CI run at commit 046b1fc, so ngspice does
+  not repeat its gmin stepping exactly from run to run here. Nodesets on every DAC unit's internal nodes did
+  not stop the message in the full array (see above); the cause inside ngspice is not known.
