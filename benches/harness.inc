@@ -1,5 +1,17 @@
-* Each deck includes one of the supply files (supplies_up.inc or power_up.inc) just before this one. It sets
-* the supply, the reference and driver_start.
+* SUPPLIES, RAMPED UP AFTER THE OPERATING POINT
+* The supply and the reference are 0 V at the operating point and rise from 20 ns to 120 ns, as at power-up,
+* and the driver starts at 300 ns. With the supplies up at the operating point, the full array failed gmin and
+* source stepping and fell back to a transient operating point, and did so again at each of XSPICE's analog
+* and event passes (design notes); powered up, every whole-loop testbench finds it in one gmin pass.
+.param driver_start=300n
+Vvdd vdd_source 0 pwl(0 0 20n 0 120n {vdd})
+Rvdd vdd_source VDD 0.5
+
+* The reference enters through 1 kohm, as from an on-chip reference buffer.
+Vvref vref_source 0 pwl(0 0 20n 0 120n {vref})
+Rvref vref_source VREF 1k
+Cvref VREF 0 1p
+
 
 * HANDSHAKE
 * The driver and the clock start at driver_start. Until then RST_N is low.
@@ -84,28 +96,6 @@ Xdut CLK RST_N CS WE CAL SLEEP SKEW0 SKEW1 ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN
 + DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
 + DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 CODE0 CODE1 CODE2 CODE3 CODE4 READY SLEEP_ACK CAL_DONE CAL_FAIL CLK_REQ
 + VDD 0 VREF niakeep
-
-* OPERATING POINT
-* The poly strings are given their values, as in the regulator testbenches. Without them the searches of four
-* mismatch samples stopped in gmin and source stepping, with the bias string's resistor model out of range.
-* In the retention testbench, whose supplies are 0 V at the operating point, they only start the solution off.
-.nodeset v(xdut.xregulator.rb1)={vref*7/8} v(xdut.xregulator.rb2)={vref*3/4} v(xdut.xregulator.rb3)={vref*5/8}
-+ v(xdut.nbias)={vref/2}
-.nodeset v(xdut.xdac.tap1)={vref*1/60} v(xdut.xdac.tap2)={vref*2/60} v(xdut.xdac.tap3)={vref*3/60} v(xdut.xdac.tap4)={vref*4/60}
-.nodeset v(xdut.xdac.tap5)={vref*5/60} v(xdut.xdac.tap6)={vref*6/60} v(xdut.xdac.tap7)={vref*7/60} v(xdut.xdac.tap8)={vref*8/60}
-.nodeset v(xdut.xdac.tap9)={vref*9/60} v(xdut.xdac.tap10)={vref*10/60} v(xdut.xdac.tap11)={vref*11/60} v(xdut.xdac.tap12)={vref*12/60}
-.nodeset v(xdut.xdac.tap13)={vref*13/60} v(xdut.xdac.tap14)={vref*14/60} v(xdut.xdac.tap15)={vref*15/60} v(xdut.xdac.tap16)={vref*16/60}
-.nodeset v(xdut.xdac.tap17)={vref*17/60} v(xdut.xdac.tap18)={vref*18/60} v(xdut.xdac.tap19)={vref*19/60} v(xdut.xdac.tap20)={vref*20/60}
-.nodeset v(xdut.xdac.tap21)={vref*21/60} v(xdut.xdac.tap22)={vref*22/60} v(xdut.xdac.tap23)={vref*23/60} v(xdut.xdac.tap24)={vref*24/60}
-.nodeset v(xdut.xdac.tap25)={vref*25/60} v(xdut.xdac.tap26)={vref*26/60} v(xdut.xdac.tap27)={vref*27/60} v(xdut.xdac.tap28)={vref*28/60}
-.nodeset v(xdut.xdac.tap29)={vref*29/60} v(xdut.xdac.tap30)={vref*30/60} v(xdut.xdac.tap31)={vref*31/60} v(xdut.xdac.tap32)={vref*32/60}
-.nodeset v(xdut.xdac.tap33)={vref*33/60} v(xdut.xdac.tap34)={vref*34/60} v(xdut.xdac.tap35)={vref*35/60} v(xdut.xdac.tap36)={vref*36/60}
-.nodeset v(xdut.xdac.tap37)={vref*37/60} v(xdut.xdac.tap38)={vref*38/60} v(xdut.xdac.tap39)={vref*39/60} v(xdut.xdac.tap40)={vref*40/60}
-.nodeset v(xdut.xdac.tap41)={vref*41/60} v(xdut.xdac.tap42)={vref*42/60} v(xdut.xdac.tap43)={vref*43/60} v(xdut.xdac.tap44)={vref*44/60}
-.nodeset v(xdut.xdac.tap45)={vref*45/60} v(xdut.xdac.tap46)={vref*46/60} v(xdut.xdac.tap47)={vref*47/60} v(xdut.xdac.tap48)={vref*48/60}
-.nodeset v(xdut.xdac.tap49)={vref*49/60} v(xdut.xdac.tap50)={vref*50/60} v(xdut.xdac.tap51)={vref*51/60} v(xdut.xdac.tap52)={vref*52/60}
-.nodeset v(xdut.xdac.tap53)={vref*53/60} v(xdut.xdac.tap54)={vref*54/60} v(xdut.xdac.tap55)={vref*55/60} v(xdut.xdac.tap56)={vref*56/60}
-.nodeset v(xdut.xdac.tap57)={vref*57/60} v(xdut.xdac.tap58)={vref*58/60} v(xdut.xdac.tap59)={vref*59/60}
 
 * OUTPUT LOADS
 * Each output pin drives one sky130_fd_sc_hd__buf_1 input, 2.1 fF in the kit's typical Liberty.

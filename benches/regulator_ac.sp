@@ -48,9 +48,9 @@ xleakb vddar skb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd
 xleakc vddar skc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
 istep vddar 0 dc 0 pulse(0 6u 20u 20n 20n 20u 100u)
 
-* The poly strings are given their values. The DAC string has false operating points with taps
-* outside the reference, which gmin stepping can land on, and the bias string overflowed a power in
-* the resistor model during direct Newton.
+* The poly strings are given their values. The bias string (res_xhigh_po) overflowed a power in the
+* resistor model during direct Newton. The DAC taps had false operating points outside the reference
+* while the DAC string was res_xhigh_po; it is linear res_high_po now, and its nodesets only start it.
 .nodeset v(xreg.rb1)={vref*7/8} v(xreg.rb2)={vref*3/4} v(xreg.rb3)={vref*5/8} v(nbias)={vref/2}
 .nodeset v(xdac.tap1)={vref*1/60} v(xdac.tap2)={vref*2/60} v(xdac.tap3)={vref*3/60} v(xdac.tap4)={vref*4/60} v(xdac.tap5)={vref*5/60} v(xdac.tap6)={vref*6/60}
 .nodeset v(xdac.tap7)={vref*7/60} v(xdac.tap8)={vref*8/60} v(xdac.tap9)={vref*9/60} v(xdac.tap10)={vref*10/60} v(xdac.tap11)={vref*11/60} v(xdac.tap12)={vref*12/60}

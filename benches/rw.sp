@@ -1,6 +1,5 @@
 Niakeep read and write: checkerboard and inverse on words 0, 5, 10 and 15 at 50 MHz
 .include ../cells/niakeep.spice
-.include supplies_up.inc
 .include harness.inc
 .model driver d_state(clk_delay=1n reset_delay=1n state_file="$ROOT/build/bench/rw.state" reset_state=0)
 .param sleep_time=5u

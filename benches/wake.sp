@@ -1,10 +1,10 @@
 Niakeep wake-up: sleep at the reset code, wake, first read of word 0
 .include ../build/cells/niakeep_reduced.spice
-.include supplies_up.inc
 .include harness.inc
 .model driver d_state(clk_delay=1n reset_delay=1n state_file="$ROOT/build/bench/wake.state" reset_state=0)
 .param sleep_time=2u
-.tran 10n 60u
+* The time step is capped at 20 ns, so a timed hold with the clock stopped costs one point every 20 ns.
+.tran 20n 60u
 .control
 set num_threads=1
 set xtrtol=7
@@ -18,10 +18,14 @@ run
 * word. A run that never finished, or no match within 60 edges, makes the figure fail by far.
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
-* A run whose VREF rose above 1.25 V (the reference is 1.2 V at every corner) fell into the false state of the
-* DAC's poly string (design notes) and counts as unfinished.
-let vref_max_mv = vecmax(v(vref)) * 1000
-let finished = finished * (vref_max_mv lt 1250)
+* A run whose VREF left 1.15 to 1.25 V after the power-up ramp (the reference is 1.2 V at every corner) counts
+* as unfinished: a poly string in a false state of the kit's resistor model drove it there (design notes).
+meas tran vref_low min v(vref) from=200n
+meas tran vref_high max v(vref) from=200n
+let vref_min_mv = vref_low * 1000
+let vref_max_mv = vref_high * 1000
+let finished = finished * (vref_min_mv gt 1150) * (vref_max_mv lt 1250)
+echo vref_min_mv = $&vref_min_mv
 echo vref_max_mv = $&vref_max_mv
 let wake_us = 1e6
 let edge = 0

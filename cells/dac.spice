@@ -1,67 +1,71 @@
 .subckt dac VREF D0 D1 D2 D3 D4 VDAC VDD VSS
 
 * STRING
-* 60 units of 20 mV. w = 1.41 um keeps each unit near 0.83 % sigma, so the worst tap stays inside 2 mV at 3 sigma.
-xunit1 tap1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit2 tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit3 tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit4 tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit5 tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit6 tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit7 tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit8 tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit9 tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit10 tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit11 tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit12 tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit13 tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit14 tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit15 tap15 tap14 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit16 tap16 tap15 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit17 tap17 tap16 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit18 tap18 tap17 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit19 tap19 tap18 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit20 tap20 tap19 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit21 tap21 tap20 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit22 tap22 tap21 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit23 tap23 tap22 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit24 tap24 tap23 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit25 tap25 tap24 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit26 tap26 tap25 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit27 tap27 tap26 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit28 tap28 tap27 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit29 tap29 tap28 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit30 tap30 tap29 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit31 tap31 tap30 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit32 tap32 tap31 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit33 tap33 tap32 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit34 tap34 tap33 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit35 tap35 tap34 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit36 tap36 tap35 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit37 tap37 tap36 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit38 tap38 tap37 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit39 tap39 tap38 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit40 tap40 tap39 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit41 tap41 tap40 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit42 tap42 tap41 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit43 tap43 tap42 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit44 tap44 tap43 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit45 tap45 tap44 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit46 tap46 tap45 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit47 tap47 tap46 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit48 tap48 tap47 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit49 tap49 tap48 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit50 tap50 tap49 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit51 tap51 tap50 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit52 tap52 tap51 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit53 tap53 tap52 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit54 tap54 tap53 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit55 tap55 tap54 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit56 tap56 tap55 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit57 tap57 tap56 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit58 tap58 tap57 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit59 tap59 tap58 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
-xunit60 VREF tap59 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.5
+* 60 units of 20 mV in res_high_po, about 33.3 kohm each, so the string draws 0.6 uA from the 1.2 V reference.
+* res_high_po is a linear resistor in the kit's ngspice model. The res_xhigh_po string that stood here had a
+* negative-resistance branch above about 144 V across one unit, where Newton steps at a code change or in gmin
+* stepping left whole-loop runs in a false state or ended them with an overflow (design notes). w = 0.69 um puts
+* each unit near 0.5 % sigma (body 0.0355 / sqrt(w l)), l = 70.2 um sets 317 ohm/sq x 102 squares plus two heads.
+xunit1 tap1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit2 tap2 tap1 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit3 tap3 tap2 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit4 tap4 tap3 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit5 tap5 tap4 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit6 tap6 tap5 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit7 tap7 tap6 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit8 tap8 tap7 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit9 tap9 tap8 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit10 tap10 tap9 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit11 tap11 tap10 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit12 tap12 tap11 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit13 tap13 tap12 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit14 tap14 tap13 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit15 tap15 tap14 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit16 tap16 tap15 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit17 tap17 tap16 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit18 tap18 tap17 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit19 tap19 tap18 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit20 tap20 tap19 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit21 tap21 tap20 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit22 tap22 tap21 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit23 tap23 tap22 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit24 tap24 tap23 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit25 tap25 tap24 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit26 tap26 tap25 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit27 tap27 tap26 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit28 tap28 tap27 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit29 tap29 tap28 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit30 tap30 tap29 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit31 tap31 tap30 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit32 tap32 tap31 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit33 tap33 tap32 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit34 tap34 tap33 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit35 tap35 tap34 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit36 tap36 tap35 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit37 tap37 tap36 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit38 tap38 tap37 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit39 tap39 tap38 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit40 tap40 tap39 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit41 tap41 tap40 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit42 tap42 tap41 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit43 tap43 tap42 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit44 tap44 tap43 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit45 tap45 tap44 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit46 tap46 tap45 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit47 tap47 tap46 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit48 tap48 tap47 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit49 tap49 tap48 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit50 tap50 tap49 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit51 tap51 tap50 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit52 tap52 tap51 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit53 tap53 tap52 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit54 tap54 tap53 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit55 tap55 tap54 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit56 tap56 tap55 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit57 tap57 tap56 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit58 tap58 tap57 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit59 tap59 tap58 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
+xunit60 VREF tap59 VSS sky130_fd_pr__res_high_po w=0.69 l=70.2
 
 * CODE BUFFERS
 xbn0 d0b D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverters, the tree gates are the only load

@@ -213,17 +213,18 @@ is on the open-items list (signoff/pending) and says so.
        its transient fallback was repeated at each analog and event-driven pass, so retention at tt never left
        the operating point within its 45 minutes.
      - blocks the retention row
-     - The retention testbench's supply and reference are 0 V at the operating point and ramp up from 20 ns
-       to 120 ns, and its driver starts at 300 ns. Its hard limit is 40 us, so a stalled run ends with no bits
-       counted instead of running out its time. The other whole-loop testbenches keep their supplies up: powered
-       up, the search at sf_hot fell into a false state of the DAC's poly string (case 31).
-     - retention at every corner and sample
+     - Every whole-loop testbench's supply and reference are 0 V at the operating point and ramp up from 20 ns
+       to 120 ns, and its driver starts at 300 ns. The retention testbench's hard limit is 40 us, so a stalled
+       run ends with no bits counted instead of running out its time. Until the DAC string became linear
+       (case 31) only the retention testbench powered up.
+     - search, retention, macro, wake, sleep and rw at every corner and sample that their rows name
    * - 31
      - The kit's res_xhigh_po model has a negative-resistance branch above about 144 V across one DAC unit, and
        a Newton step at a code change reached it in one run, driving VREF to 5.7 V and NBIAS from 0.53 to 0.67 V.
      - makes the search and retention rows fail or pass falsely
-     - None in the circuit, which has no such state. The search testbenches keep their supplies up from the
-       operating point, as in every run in which no search fell into the state. A whole-loop run whose VREF
-       rises above 1.25 V counts as unfinished, so it fails its row. The state itself stays open.
-     - search, retention, macro, wake and sleep (vref_max_mv); search at sf_hot, run powered up (design notes)
+     - The DAC string is res_high_po, a linear resistor in the kit's ngspice models, with the same 33 kohm a
+       unit, so neither the state nor the model's overflow messages in gmin stepping can arise from it. A
+       whole-loop run whose VREF leaves 1.15 to 1.25 V after the power-up ramp counts as unfinished, so a
+       state of this kind elsewhere fails its row.
+     - search, retention, macro, wake and sleep (vref_min_mv, vref_max_mv); drv at every corner and sample
 

@@ -23,7 +23,7 @@ outputs of always-on blocks swing between VSS and VDD. Control signals are activ
 
 | Block | Ports, in order | Notes |
 |---|---|---|
-| dac | VREF D0 D1 D2 D3 D4 VDAC VDD VSS | res_xhigh_po string, VDAC = 0.30 V + 20 mV x code, code = D4..D0 |
+| dac | VREF D0 D1 D2 D3 D4 VDAC VDD VSS | res_high_po string, VDAC = 0.30 V + 20 mV x code, code = D4..D0 |
 | error_amp | see cells/error_amp.spice | instantiated by regulator only |
 | comparator | see cells/comparator.spice | instantiated by regulator only |
 | regulator | VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP SKA SKB SKC | header, bias, error amplifier, bleeder, discharge and comparator; NBIAS is the gate of its NMOS bias diode, and the bias and amplifier run at all times (SKEW_EN is unused inside); CMP is the trip latched from the comparator until DIS_EN falls; the header preset carries the leaker load selected on SKA, SKB and SKC |

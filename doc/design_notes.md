@@ -100,6 +100,24 @@ design now.
   the ramp the other way: VREF at -4.36 V and NBIAS at -0.43 V (rerun with those nodes saved), so the hold
   timer never ended, the clock stayed stopped after the sleep request and the run read no bits. The guard
   checks only the upper side, so this run was caught by its stopped clock, not by the guard.
+- **The DAC string is now res_high_po, and every whole-loop testbench powers up.** Both the false state
+  and the error messages came from the behavioural body resistance of res_xhigh_po: its voltage term turns
+  negative above about 144 V across a unit, and its squared term overflows when a Newton step in gmin
+  stepping puts a huge voltage across it. In the kit's ngspice models res_high_po is a plain linear resistor
+  (a DC sweep from -301 V to +299 V across one unit read 34.1 kohm throughout, against a res_xhigh_po unit
+  that went negative beyond about 150 V). The 60 units are now res_high_po, w = 0.69 um and l = 70.2 um, the
+  same 33 kohm each, so the string still draws 0.6 uA and each tap keeps its voltage; the DAC's tap error
+  under mismatch is 0.21 to 0.30 mV at tt (regulator_dc, 5 samples, `signoff sim`). The string's area grows
+  from about 1,900 to about 2,900 um^2. The first runs after the change (`signoff sim`, one bench at a time)
+  all ran clean: drv at ff_hot, 5 samples, among them samples 1 and 4 that had stopped on the message; the
+  searches at tt (661.37 mV) and sf_hot powered up (621.24 mV, the run that had fallen into the false state);
+  retention at tt sample 2 (256 of 256, the search that had stopped on the message) and at ff_hot samples 1
+  and 2 (256 of 256 each, sample 1 the run that had read 0 bits). With the supplies up at the operating point,
+  the full array still failed gmin and source stepping at tt sample 1 and fell back to a transient operating
+  point at every XSPICE pass, with no error message, while every powered-up run found it in one dynamic gmin
+  pass. The supplies of every whole-loop testbench therefore ramp up from 0 V after the operating point
+  (harness.inc), the nodesets on the DAC taps and the bias string are gone, and the VREF guard now checks
+  both sides after the ramp: a run whose VREF leaves 1.15 to 1.25 V counts as unfinished.
 
 ## Simulation cost
 
@@ -138,6 +156,11 @@ machine while other runs shared it.
   tolerance the run took more points than before (17,524 to 24,838 at 10 ns to 100 ns). Gear integration at
   10 ns gave the same code, loop-set voltage and point count as trapezoidal in 8 % less time (693 s against
   757 s), and was not taken up, since it was run at tt only.
+- A cap of 20 ns did help, once the DAC string was linear. The search at tt ended at the same code (18) and
+  loop-set voltage (661.37 mV) with 11,288 points against 15,437 at 10 ns, in 406 s against 497 s
+  (`signoff sim`, six runs sharing the machine), with no band miss and a shortest exposure of 7.27 us against
+  6.80 us. The search, retention, macro, wake and sleep testbenches now cap the step at 20 ns. rw stays at
+  10 ns, since its clock never stops.
 - The whole-loop testbenches print clocked_cycles and time_points, and CI prints a table of both with the run
   time of every whole-loop run.
 
@@ -146,11 +169,3 @@ machine while other runs shared it.
 - **The canaries sit far above the array.** The first canary fails 150 to 290 mV above the worst cell at the
   default SKEW (drv), so the loop sets VDDAR at 480 to 760 mV over corners, well above the array's floor.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
-- **The DAC's poly string has a false state in ngspice** (above): a code change can put a unit on the kit
-  model's negative-resistance branch. A whole-loop run in that state now counts as unfinished.
-- **The kit's poly resistor model prints errors in some operating points, and not in others.** In the CI run
-  at commit df6d55a, five drv runs and the searches of retention at tt sample 2 and ss_cold sample 2 printed
-  'Error: ... out of range for ^' from a DAC unit's res_xhigh_po body during gmin stepping, and sign-off
-  failed those runs. The same decks, unchanged, ran clean in the CI run at commit 046b1fc, so ngspice does
-  not repeat its gmin stepping exactly from run to run here. Nodesets on every DAC unit's internal nodes did
-  not stop the message in the full array (see above); the cause inside ngspice is not known.
