@@ -63,7 +63,10 @@ is on the open-items list (signoff/pending) and says so.
      - The CPU budget summed to more than the CI aim.
      - degrades the CI aim
      - The search deck keeps the controller's waits as the only activity in a hold and saves only measured nodes.
-     - CI wall time in the README
+       Measured since: the holds are timed with the clock stopped (case 13), the DAC string is linear (case
+       31) and the time step is capped at 20 ns. In the CI run at commit 509cb47 one search at tt took 410 s
+       and CI took 3,250 s on 8 cores, within the 15 minutes and 60 minutes that the plan aims at.
+     - CI wall time and the run cost table in the README; the run cost of every whole-loop run, printed by CI
    * - 9
      - Cc from VDDAR to the first-stage output closes a loop that inverts twice, so it is regenerative, and a
        margin computed as 180 + phase reads as ample.

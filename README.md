@@ -69,32 +69,32 @@ latches the trip for the controller, which checks it once the clock runs again.
 
 Every figure is from the schematic with estimated wire loads, since no block is drawn yet. The rows that ask for
 the extracted array run on the schematic array, and the layout stays open. The figures come from one run of
-`bash .ci/run` on a clean clone of commit df6d55a with an empty HOME on 8 cores (sign-off seven runs at a
-time), which took 4,823 s and ended SIGNOFF FAIL: retention_256 and canary_margin had runs that failed and
-were not yet on the open-items list. Both rows are on it now, with what failed.
+`bash .ci/run` on a clean clone of commit 509cb47 with an empty HOME on 8 cores (sign-off seven runs at a
+time), which took 3,250 s and ended SIGNOFF OPEN: the four rows that are still open (the model and the
+controller's flow) are on the open-items list, and every other row was met.
 
 | Row | Limit | Figure | Worst at | Status | Run |
 |---|---|---|---|---|---|
 | rw_checkerboard | at least 128 bits | 128 | every corner | met | CI |
-| search_runs (loop-set voltage) | 320 to 920 mV | 480.6 to 761.4 mV | fs_hot, ss_cold | met | CI |
-| retention_256 | at least 256 bits | 256 in 7 of 10 runs; ff_hot sample 1 read 0 (DAC string in the kit model's false state at power-up); tt sample 2 and ss_cold sample 2 failed in the operating point (kit resistor model error message) | ff_hot, tt, ss_cold | open | CI |
-| canary_margin | at least 40 mV | 92.0 mV in the 20 clean runs; 5 runs failed in the operating point (kit resistor model error message) | fs_hot, sample 1 | open | CI (drv, 5 samples, every corner) |
+| search_runs (loop-set voltage) | 320 to 920 mV | 480.5 to 761.3 mV | fs_hot, ss_cold | met | CI |
+| retention_256 | at least 256 bits | 256 in all 10 runs, held at 477.6 to 777.8 mV | every corner and sample | met | CI (2 samples, every corner) |
+| canary_margin | at least 40 mV | 99.4 mV | fs_hot, sample 4 | met | CI (drv, 5 samples, every corner) |
 | model_agreement | at most 20 mV | none | | open: no model yet | |
-| regulator_accuracy | at most 15 mV | 8.99 mV | ss_cold, sample 2 | met | CI (regulator_dc, 5 samples, every corner) |
+| regulator_accuracy | at most 15 mV | 5.51 mV | tt, sample 4 | met | CI (regulator_dc, 5 samples, every corner) |
 | regulator_phase_margin | at least 45 deg | 66.7 deg | ff_hot | met | CI |
 | regulator_gain_margin | at least 10 dB | 12.2 dB | ss_cold | met | CI |
-| wakeup | at most 2 us | 0.582 us | fs_hot | met | CI |
-| sleep_current | at most 3 uA | 1.66 uA | tt | met | CI |
-| sleep_current_hot (stretch) | at most 6 uA | 2.58 uA | ff_hot | met | CI |
+| wakeup | at most 2 us | 0.582 us | sf_hot | met | CI |
+| sleep_current | at most 3 uA | 1.65 uA | tt | met | CI |
+| sleep_current_hot (stretch) | at most 6 uA | 2.55 uA | ff_hot | met | CI |
 | macro_function | at least 256 bits | 256 | tt | met | CI |
 | logic_bench, logic_reset | 0 | 0, 0 | | met | CI |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | open: no flow script yet | |
-| canary_flip_time | at most 2 us | 1.60 us | ss_cold | met | CI |
-| hold_undershoot | at most 10 mV | 7.16 mV | ss_cold | met | CI |
-| hold_settle_error | at most 15 mV | 2.10 mV | ss_cold | met | CI |
+| canary_flip_time | at most 2 us | 1.62 us | ss_cold | met | CI |
+| hold_undershoot | at most 10 mV | 7.18 mV | ss_cold | met | CI |
+| hold_settle_error | at most 15 mV | 2.01 mV | ss_cold | met | CI |
 | hold_inflow | at most 0.1 uA | 0.00006 uA | ff_hot | met | CI |
-| trial_undershoot | at most 10 mV | 1.52 mV | ff_hot | met | CI |
-| trial_overshoot | at most 5 mV | 3.86 mV | ss_cold | met | CI |
+| trial_undershoot | at most 10 mV | 1.59 mV | ff_hot | met | CI |
+| trial_overshoot | at most 5 mV | 3.80 mV | ss_cold | met | CI |
 | hold_timer_length | 7.5 to 12 us | 7.65 to 11.64 us | ff_hot, ss_cold | met | CI |
 | hold_timer_idle | at most 1 nA | 0.33 nA | ff_hot | met | CI |
 | hold_timer_clk_req | 0 errors | 0 | | met | CI |
@@ -110,26 +110,28 @@ controller is RTL in co-simulation.
 
 The search, retention, wake, sleep and macro testbenches simulate the whole circuit with the controller in
 co-simulation. Their clock stops while CLK_REQ is low and their pins follow the macro's handshake, so a
-calibration costs 246 clocked cycles and seven timed holds. The retention testbench powers the macro up from
-0 V, since its full array's operating point never ended with the supplies up; the others start with the
-supplies up, since a powered-up search at sf_hot left the DAC's poly string in a false state of the kit's
-resistor model (Design notes, Clock request and testbenches). A run whose VREF rises above 1.25 V counts as unfinished. Each
-whole-loop run prints its clocked cycles and time points, and CI prints them with the run time of every run.
-The figures below are from the CI run at commit df6d55a, seven runs sharing the machine.
+calibration costs 246 clocked cycles and seven timed holds. Every whole-loop testbench, rw too, holds its
+supply and reference at 0 V at the operating point and ramps them up, since the full array's operating point
+failed gmin and source stepping with the supplies up (Design notes, Clock request and testbenches). The
+testbenches with timed holds cap the time step at 20 ns. A run whose VREF leaves 1.15 to 1.25 V after the
+ramp counts as unfinished. Each whole-loop run prints its clocked cycles and time points, and CI prints them
+with the run time of every run. The figures below are from the CI run at commit 509cb47, seven runs sharing
+the machine.
 
 | Testbench | Clocked cycles | Time points | Seconds, one thread |
 |---|---|---|---|
-| search, 5 corners | 246 | 13,849 to 16,712 | 685 to 801 |
-| retention's search, 10 runs | 246 | 14,163 to 17,783 | 650 to 836 |
-| retention's full-array part, 7 runs that read back | 96 | 5,894 to 6,331 | 523 to 588 |
-| macro at tt | 324 | 19,321 | 1,520 |
-| wake, 5 corners | 81 | 4,539 to 4,904 | 282 to 329 |
-| sleep at tt and ff_hot | 18 | 1,864 to 2,077 | 160 to 185 |
-| rw, 5 corners | 34 | 1,920 to 1,979 | 233 to 276 |
+| search, 5 corners | 246 | 10,554 to 11,669 | 376 to 417 |
+| retention's search, 10 runs | 246 | 10,547 to 11,757 | 357 to 419 |
+| retention's full-array part, 10 runs | 96 | 5,135 to 5,417 | 374 to 439 |
+| macro at tt | 324 | 15,240 | 986 |
+| wake, 5 corners | 81 | 4,119 to 4,293 | 168 to 188 |
+| sleep at tt and ff_hot | 18 | 1,288 to 1,404 | 91 to 97 |
+| rw, 5 corners (10 ns cap) | 34 | 1,977 to 2,028 | 183 to 199 |
 
-One search at tt took 766 s (12.8 CPU minutes) in that run, within the 15 that the plan allows. CI took 80
-minutes, over the 60 that the plan aims at on 8 cores, mostly because each of the ten retention runs runs its
-own search. This is an open item.
+One search at tt took 410 s (6.8 CPU minutes) in that run, within the 15 that the plan allows, and CI took
+3,250 s (54 minutes) on 8 cores, within the 60 that it aims at. Sign-off starts its runs in the order of the
+specification's rows, so the macro run (986 s) starts last, once every other run has started, and is the
+last to end.
 
 ## Build and check
 
@@ -140,7 +142,7 @@ off; `SIGNOFF OPEN` means that every failing item is on the open-items list, sig
 
 | Command | What it does |
 |---|---|
-| `make macro` | the main job: builds the controller and the pin drivers, then runs the whole-macro testbench at tt and prints its figures (about 25 CPU minutes) |
+| `make macro` | the main job: builds the controller and the pin drivers, then runs the whole-macro testbench at tt and prints its figures (about 17 CPU minutes) |
 | `make test` | the project's own tests: the Python measurement and pin-driver code, and the controller co-simulation in ngspice |
 | `make ci` | what CI runs (`bash .ci/run`): build, `signoff run` on every configuration in signoff/, the run cost of every whole-loop run, the open items, and the tests |
 

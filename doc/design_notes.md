@@ -117,7 +117,10 @@ design now.
   point at every XSPICE pass, with no error message, while every powered-up run found it in one dynamic gmin
   pass. The supplies of every whole-loop testbench therefore ramp up from 0 V after the operating point
   (harness.inc), the nodesets on the DAC taps and the bias string are gone, and the VREF guard now checks
-  both sides after the ramp: a run whose VREF leaves 1.15 to 1.25 V counts as unfinished.
+  both sides after the ramp: a run whose VREF leaves 1.15 to 1.25 V counts as unfinished. In the CI run at
+  commit 509cb47 every run ended without an error message, all ten retention runs read 256 of 256, all 25 drv
+  runs gave a margin (worst 99.4 mV, fs_hot sample 4), and VREF stayed within 1,198.5 to 1,199.7 mV after the
+  ramp in every whole-loop run.
 
 ## Simulation cost
 
@@ -146,6 +149,21 @@ machine while other runs shared it.
 | retention's full-array part, powered up, 7 runs, CI at commit df6d55a | 96 | 5,894 to 6,331 | | | 523 to 588 |
 | macro at tt, CI at commit df6d55a | 324 | 19,321 | | | 1,520 |
 | wake, 5 corners, CI at commit df6d55a | 81 | 4,539 to 4,904 | | | 282 to 329 |
+| search at tt, linear DAC, 10 ns cap, supplies up | 246 | 15,437 | | | 497 |
+| search at tt, linear DAC, 20 ns cap, supplies up | 246 | 11,288 | | | 406 |
+| search at tt, linear DAC, 10 ns cap, powered up | 246 | 15,537 | | | 513 |
+| search at tt, commit 509cb47 (linear DAC, 20 ns cap, powered up) | 246 | 11,337 | | | 385 |
+| search at ss_cold, commit 509cb47 | 246 | 11,669 | | | 411 |
+| retention at ff_hot, samples 1 and 2, commit 509cb47: search | 246 | 10,547 and 10,581 | | | 413 and 420 |
+| retention at ff_hot, samples 1 and 2, commit 509cb47: full-array part | 96 | 5,224 and 5,214 | | | 425 and 410 |
+| macro at tt, commit 509cb47 | 324 | 15,240 | | | 992 |
+| wake at tt, commit 509cb47 | 81 | 4,271 | | | 188 |
+| sleep at tt, commit 509cb47 | 18 | 1,404 | | | 89 |
+| rw at ff_hot, commit 509cb47 (10 ns cap) | 34 | 2,004 | | | 171 |
+| search, 5 corners, CI at commit 509cb47 | 246 | 10,554 to 11,669 | | | 376 to 417 |
+| retention's search, 10 runs, CI at commit 509cb47 | 246 | 10,547 to 11,757 | | | 357 to 419 |
+| retention's full-array part, 10 runs, CI at commit 509cb47 | 96 | 5,135 to 5,417 | | | 374 to 439 |
+| macro at tt, CI at commit 509cb47 | 324 | 15,240 | | | 986 |
 
 - The first-cut rows are the review's measurement of the search testbench cut to 6 us and its extrapolation.
 - In the search with timed holds about half of the points fall in the eight timed holds and half in the
@@ -156,6 +174,15 @@ machine while other runs shared it.
   tolerance the run took more points than before (17,524 to 24,838 at 10 ns to 100 ns). Gear integration at
   10 ns gave the same code, loop-set voltage and point count as trapezoidal in 8 % less time (693 s against
   757 s), and was not taken up, since it was run at tt only.
+- The rows marked commit 509cb47 and the three before them are `signoff sim` runs, up to eight sharing the
+  machine. Newton iterations a point: search at tt 4.50 at 10 ns and 5.03 at 20 ns, macro 5.45, retention's
+  full-array part 6.9, wake 6.4, sleep 5.2, rw 6.9. With the res_xhigh_po string the same search at 10 ns
+  took 681 s and 766 s in the two CI runs before (15,518 points, seven runs sharing the machine); the linear
+  string took 497 s for about as many points, so the old string's behavioural resistors seem to have cost
+  about a quarter of the search's time. The two loads of the machine were alike but not the same.
+- The CI run at commit 509cb47 took 3,250 s on 8 cores, seven runs at a time, against 4,823 s at commit
+  df6d55a. Sign-off starts its runs in the order of the specification's rows, so the macro run started 36
+  minutes in, once every other run had started, and ran alone for most of its 986 s.
 - A cap of 20 ns did help, once the DAC string was linear. The search at tt ended at the same code (18) and
   loop-set voltage (661.37 mV) with 11,288 points against 15,437 at 10 ns, in 406 s against 497 s
   (`signoff sim`, six runs sharing the machine), with no band miss and a shortest exposure of 7.27 us against
