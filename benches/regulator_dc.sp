@@ -91,16 +91,6 @@ xarr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar
 .ic v(xarr.xcanary0.q)=0 v(xarr.xcanary1.q)=0 v(xarr.xcanary2.q)=0 v(xarr.xcanary3.q)=0 v(xarr.xcanary4.q)=0 v(xarr.xcanary5.q)=0 v(xarr.xcanary6.q)=0 v(xarr.xcanary7.q)=0
 .ic v(xarr.xcanary8.q)=0 v(xarr.xcanary9.q)=0 v(xarr.xcanary10.q)=0 v(xarr.xcanary11.q)=0 v(xarr.xcanary12.q)=0 v(xarr.xcanary13.q)=0 v(xarr.xcanary14.q)=0 v(xarr.xcanary15.q)=0
 .nodeset v(xreg.rb1)={vref*7/8} v(xreg.rb2)={vref*3/4} v(xreg.rb3)={vref*5/8} v(nbias)={vref/2}
-.nodeset v(xdac.tap1)={vref*1/60} v(xdac.tap2)={vref*2/60} v(xdac.tap3)={vref*3/60} v(xdac.tap4)={vref*4/60} v(xdac.tap5)={vref*5/60} v(xdac.tap6)={vref*6/60}
-.nodeset v(xdac.tap7)={vref*7/60} v(xdac.tap8)={vref*8/60} v(xdac.tap9)={vref*9/60} v(xdac.tap10)={vref*10/60} v(xdac.tap11)={vref*11/60} v(xdac.tap12)={vref*12/60}
-.nodeset v(xdac.tap13)={vref*13/60} v(xdac.tap14)={vref*14/60} v(xdac.tap15)={vref*15/60} v(xdac.tap16)={vref*16/60} v(xdac.tap17)={vref*17/60} v(xdac.tap18)={vref*18/60}
-.nodeset v(xdac.tap19)={vref*19/60} v(xdac.tap20)={vref*20/60} v(xdac.tap21)={vref*21/60} v(xdac.tap22)={vref*22/60} v(xdac.tap23)={vref*23/60} v(xdac.tap24)={vref*24/60}
-.nodeset v(xdac.tap25)={vref*25/60} v(xdac.tap26)={vref*26/60} v(xdac.tap27)={vref*27/60} v(xdac.tap28)={vref*28/60} v(xdac.tap29)={vref*29/60} v(xdac.tap30)={vref*30/60}
-.nodeset v(xdac.tap31)={vref*31/60} v(xdac.tap32)={vref*32/60} v(xdac.tap33)={vref*33/60} v(xdac.tap34)={vref*34/60} v(xdac.tap35)={vref*35/60} v(xdac.tap36)={vref*36/60}
-.nodeset v(xdac.tap37)={vref*37/60} v(xdac.tap38)={vref*38/60} v(xdac.tap39)={vref*39/60} v(xdac.tap40)={vref*40/60} v(xdac.tap41)={vref*41/60} v(xdac.tap42)={vref*42/60}
-.nodeset v(xdac.tap43)={vref*43/60} v(xdac.tap44)={vref*44/60} v(xdac.tap45)={vref*45/60} v(xdac.tap46)={vref*46/60} v(xdac.tap47)={vref*47/60} v(xdac.tap48)={vref*48/60}
-.nodeset v(xdac.tap49)={vref*49/60} v(xdac.tap50)={vref*50/60} v(xdac.tap51)={vref*51/60} v(xdac.tap52)={vref*52/60} v(xdac.tap53)={vref*53/60} v(xdac.tap54)={vref*54/60}
-.nodeset v(xdac.tap55)={vref*55/60} v(xdac.tap56)={vref*56/60} v(xdac.tap57)={vref*57/60} v(xdac.tap58)={vref*58/60} v(xdac.tap59)={vref*59/60}
 
 .control
 set num_threads=1

@@ -75,11 +75,11 @@ design now.
   analog and the event-driven solution, about five minutes each. Nodesets on the internal nodes of all 64 poly
   resistors did not help (gmin stepping still put the resistor's voltage coefficient out of range), and a
   transient operating point alone, with gmin and source stepping skipped, failed with a time step too small.
-  The retention testbench now holds the supply and the reference at 0 V at the operating point and ramps them
-  from 20 ns to 120 ns, as at power-up, and its driver starts at 300 ns (power_up.inc). The operating point is
-  then found in one gmin pass, and retention at tt sample 1 read 256 of 256 in 695 s (6,205 points, with and
-  without the nodesets). Its hard limit is now 40 us instead of 200 us, so a run that never sees the handshake
-  ends in about 8 CPU minutes with no bits counted instead of running out its time.
+  The retention testbench then held the supply and the reference at 0 V at the operating point and ramped
+  them from 20 ns to 120 ns, as at power-up, with its driver starting at 300 ns (now in harness.inc for every
+  whole-loop testbench). The operating point was then found in one gmin pass, and retention at tt sample 1
+  read 256 of 256 in 695 s (6,205 points, with and without the nodesets). Its hard limit is now 40 us instead
+  of 200 us, so a run that never sees the handshake ends with no bits counted instead of running out its time.
 - **Powered up, the search at sf_hot fell into a false state of the DAC's poly string.** With every whole-loop
   testbench powered up (CI run at commit ba98772, stopped once this was seen) the search at sf_hot ended at
   code 2 with the loop set at 964 mV and five band misses, and the search of retention at sf_hot sample 1
@@ -91,15 +91,16 @@ design now.
   144 V across one DAC unit (l = 22.5 um), and a Newton step at the code change reached that branch, where the
   unit is a source. The state is no property of the circuit. Holding the controller in reset from 5 ns, so
   that the code rose with the supply, only moved the fall to the ramp (a tap at 7.4 V at 60 ns). The search,
-  wake, sleep, rw and macro testbenches therefore keep their supplies up from the operating point
-  (supplies_up.inc), as in every run before, in which no search fell into the state; the retention testbench
-  powers up. The state stays open, since any code change can reach it. The search, retention, macro, wake
-  and sleep testbenches now print vref_max_mv and count a run whose VREF rose above 1.25 V as unfinished,
-  so a run in the state fails its row instead of passing falsely (sleep at tt: 1199.3 mV, `signoff sim`).
+  wake, sleep, rw and macro testbenches therefore kept their supplies up from the operating point, as in
+  every run before, in which no search fell into the state; the retention testbench powered up. The search,
+  retention, macro, wake and sleep testbenches then printed vref_max_mv and counted a run whose VREF rose
+  above 1.25 V as unfinished, so a run in the state failed its row instead of passing falsely (sleep at tt:
+  1199.3 mV, `signoff sim`).
   In the CI run at commit df6d55a the powered-up retention run at ff_hot sample 1 fell into the state during
   the ramp the other way: VREF at -4.36 V and NBIAS at -0.43 V (rerun with those nodes saved), so the hold
   timer never ended, the clock stayed stopped after the sleep request and the run read no bits. The guard
-  checks only the upper side, so this run was caught by its stopped clock, not by the guard.
+  then checked only the upper side, so this run was caught by its stopped clock, not by the guard. The fix
+  is the next entry.
 - **The DAC string is now res_high_po, and every whole-loop testbench powers up.** Both the false state
   and the error messages came from the behavioural body resistance of res_xhigh_po: its voltage term turns
   negative above about 144 V across a unit, and its squared term overflows when a Newton step in gmin
@@ -116,8 +117,10 @@ design now.
   the full array still failed gmin and source stepping at tt sample 1 and fell back to a transient operating
   point at every XSPICE pass, with no error message, while every powered-up run found it in one dynamic gmin
   pass. The supplies of every whole-loop testbench therefore ramp up from 0 V after the operating point
-  (harness.inc), the nodesets on the DAC taps and the bias string are gone, and the VREF guard now checks
-  both sides after the ramp: a run whose VREF leaves 1.15 to 1.25 V counts as unfinished. In the CI run at
+  (harness.inc), the nodesets on the DAC taps and the bias string are gone from the harness (and those on
+  the DAC taps from the hold and regulator testbenches), and the VREF guard, one file (vref_guard.inc)
+  that the five testbenches include, checks both sides after the ramp: a run whose VREF leaves 1.15 to
+  1.25 V counts as unfinished. In the CI run at
   commit 509cb47 every run ended without an error message, all ten retention runs read 256 of 256, all 25 drv
   runs gave a margin (worst 99.4 mV, fs_hot sample 4), and VREF stayed within 1,198.5 to 1,199.7 mV after the
   ramp in every whole-loop run.
@@ -193,6 +196,6 @@ machine while other runs shared it.
 
 ## Open
 
-- **The canaries sit far above the array.** The first canary fails 150 to 290 mV above the worst cell at the
+- **The canaries sit far above the array.** The first canary fails 163 to 302 mV above the worst cell at the
   default SKEW (drv), so the loop sets VDDAR at 480 to 760 mV over corners, well above the array's floor.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
