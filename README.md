@@ -129,7 +129,10 @@ the machine.
 | rw, 5 corners (10 ns cap) | 34 | 1,977 to 2,028 | 183 to 199 |
 
 One search at tt took 410 s (6.8 CPU minutes) in that run, within the 15 that the plan allows, and CI took
-3,250 s (54 minutes) on 8 cores, within the 60 that it aims at. Sign-off starts its runs in the order of the
+3,250 s (54 minutes) on 8 cores, within the 60 that it aims at. A second clean-clone run, at commit b7a72f4
+(the VREF guard in one file, no other change to the circuit or the testbenches' figures), repeated every
+figure exactly but took 3,591 s: the same runs with the same time points were about 15 % slower on the
+machine that day (search at tt 482 s, macro 1,055 s), so the 60-minute aim holds with little to spare. Sign-off starts its runs in the order of the
 specification's rows, so the macro run (986 s) starts last, once every other run has started, and is the
 last to end.
 

@@ -185,7 +185,10 @@ machine while other runs shared it.
   about a quarter of the search's time. The two loads of the machine were alike but not the same.
 - The CI run at commit 509cb47 took 3,250 s on 8 cores, seven runs at a time, against 4,823 s at commit
   df6d55a. Sign-off starts its runs in the order of the specification's rows, so the macro run started 36
-  minutes in, once every other run had started, and ran alone for most of its 986 s.
+  minutes in, once every other run had started, and ran alone for most of its 986 s. The CI run at commit
+  b7a72f4 repeated every figure and time-point count exactly but took 3,591 s: each run was about 15 %
+  slower (search at tt 482 s, macro 1,055 s, which started 40 minutes in), so the wall time moves with the
+  machine by more than the margin to the 60-minute aim.
 - A cap of 20 ns did help, once the DAC string was linear. The search at tt ended at the same code (18) and
   loop-set voltage (661.37 mV) with 11,288 points against 15,437 at 10 ns, in 406 s against 497 s
   (`signoff sim`, six runs sharing the machine), with no band miss and a shortest exposure of 7.27 us against
