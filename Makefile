@@ -4,10 +4,11 @@ SHELL := /bin/bash
 CONFIG := signoff/niakeep.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl drivers macro ci signoff pending test clean
+.PHONY: all rtl drivers macro ci signoff pending test crossings array-picture clean
 
-all: rtl drivers build/cells/niakeep_reduced.spice
+all: rtl drivers build/cells/niakeep_reduced.spice build/gds/array.gds
 
 -include rtl.mk
 
@@ -28,6 +29,14 @@ build/cells/niakeep_reduced.spice: cells/niakeep.spice
 	sed -e 's| array$$| array_reduced|' -e 's|^\.include \(.*\)|.include ../../cells/\1|' $< > $@
 	echo '.include ../../cells/array_reduced.spice' >> $@
 
+# ARRAY LAYOUT
+# The script reads the three netlists and stops when its canary table or pins no longer match them.
+build/gds/array.gds: layout/array.py cells/array.spice cells/bitcell.spice cells/canary_cell.spice
+	$(KLAYOUT_PYTHON) layout/array.py
+
+array-picture: build/gds/array.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/array.gds doc/array_layout.png
+
 # MAIN JOB
 macro: all
 	signoff sim $(CONFIG) macro --corner tt
@@ -46,6 +55,13 @@ test: all
 
 ci: all
 	bash .ci/run
+
+# CROSSINGS
+# Run by hand, never in CI: every block's shortest testbench at the supply and temperature crossings that the
+# locked corners leave out, nominal, or on two mismatch samples where its rows take samples, three simulations
+# at a time. Writes doc/crossings.md.
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -36,10 +36,10 @@ bskew1 skew1_src 0 v = {vdd} * v(sel1)
 rskew_en vdd skew_en 10k
 rskew0 skew0_src skew0 10k
 rskew1 skew1_src skew1 10k
-xskew nbias skew_en skew0 skew1 ska skb skc vdd 0 skew_bias
+xskew nbias skew_en skew0 skew1 ska skb skc skp vdd 0 skew_bias
 
 * WRITE Q=1, THEN LOWER VDDAR
-vddar vddar 0 pwl(0 0.95 0.5u 0.95 65.5m 0.3)
+vddar vddar 0 pwl(0 0.95 0.5u 0.95 65.5m 0.2)
 vword word_src 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
 rword word_src wl 1k
 vforce force 0 pwl(0 1 0.3u 1 0.31u 0)
@@ -49,7 +49,7 @@ rbl bl_src bl 1k
 rblb blb_src blb 1k
 
 * CANARY
-xcanary bl blb wl vddar 0 ska skb skc canary_cell
+xcanary bl blb wl vddar 0 vdd ska skb skc skp canary_cell
 bflag 0 canary_lost i = u(v(xcanary.qb) - v(xcanary.q))
 rflag canary_lost 0 1
 
@@ -75,7 +75,7 @@ foreach skew 0 1 2 3
   end
 
   * static failure, slow ramp
-  alter @vddar[pwl] = [ 0 0.95 0.5u 0.95 65.5m 0.3 ]
+  alter @vddar[pwl] = [ 0 0.95 0.5u 0.95 65.5m 0.2 ]
   delete all
   stop when v(canary_lost) > 0.5
   tran 0.2m 65.5m
@@ -87,11 +87,11 @@ foreach skew 0 1 2 3
   end
 
   * hold 20 mV below it
-  * A canary that never failed in the ramp is held at 0.28 V and is expected
+  * A canary that never failed in the ramp is held at 0.18 V and is expected
   * not to flip, which reports the 10 us sentinel.
   let hold = static_fail[$skew] - 0.02
-  if hold < 0.28
-    let hold = 0.28
+  if hold < 0.18
+    let hold = 0.18
   end
   alter @vddar[pwl] = [ 0 0.95 0.5u 0.95 0.6u $&hold 10.6u $&hold ]
   delete all

@@ -90,7 +90,7 @@ xcol15 bl15 blb15 din15 dout15 pre_gate wen_gate sae iso_gate hold_b iso vddp vd
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlc
-+ vddar 0 0 0 0 array
++ vddar 0 vdd 0 0 0 vdd array
 cbl0 bl0 0 30f
 cblb0 blb0 0 30f
 cbl1 bl1 0 30f

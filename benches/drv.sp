@@ -40,12 +40,15 @@ bskew1 skew1_src 0 v = {vdd} * v(sel1)
 rskew_en skew_en_src skew_en 10k
 rskew0 skew0_src skew0 10k
 rskew1 skew1_src skew1 10k
-xskew nbias skew_en skew0 skew1 ska skb skc vdd 0 skew_bias
+xskew nbias skew_en skew0 skew1 ska skb skc skp vdd 0 skew_bias
 
 * WRITE, THEN RAMP VDDAR
 * DC continuation through a latch flip often lands the other latches in the
-* wrong state, so VDDAR is ramped slowly in a transient instead. The array ramp
-* takes 4 s, which moves the result by less than 2 mV against a 40 s ramp.
+* wrong state, so VDDAR is ramped slowly in a transient instead. Below 0.4 V the
+* array ramp falls 0.12 V/s, slower than the 0.14 V/s that moved the result by
+* less than 2 mV against a ramp ten times slower. The step caps (0.15 ms on the
+* canary ramp, 14 ms on the array ramp) keep each step under 2 mV, and a failure
+* is read at the middle of its last step.
 vddar vddar 0 pwl(0 0.6 0.5u 0.6 4 0.05)
 vword word_src 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
 rword word_src wl 1k
@@ -58,7 +61,7 @@ bblb blb_src 0 v = v(vddar) * (1 - v(force) * v(data))
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
-+ vddar 0 ska skb skc array
++ vddar 0 vdd ska skb skc skp array
 
 rbl0 bl_src bl0 1k
 rblb0 blb_src blb0 1k
@@ -389,7 +392,7 @@ foreach tc 0 70
   * CANARIES AT EVERY SKEW SETTING
   alter vsel_en dc=1
   alter vdata dc=1
-  alter @vddar[pwl] = [ 0 0.95 0.5u 0.95 65.5m 0.3 ]
+  alter @vddar[pwl] = [ 0 0.95 0.5u 0.95 0.5m 0.75 48.3m 0.2 ]
   foreach skew 0 1 2 3
     alter vsel0 dc=0
     alter vsel1 dc=0
@@ -405,7 +408,7 @@ foreach tc 0 70
     end
     delete all
     stop when v(canary_lost) > 0.5
-    tran 5m 65.5m
+    tran 5m 48.3m 0 0.15m
     let last = length(time) - 1
     let canary_first[4 * ti + $skew] = vddar[0]
     if last > 0
@@ -420,12 +423,12 @@ foreach tc 0 70
   * ARRAY, BOTH STORED VALUES
   * The skew is off so that the canaries hold and cost no time steps.
   alter vsel_en dc=0
-  alter @vddar[pwl] = [ 0 0.6 0.5u 0.6 4 0.05 ]
+  alter @vddar[pwl] = [ 0 0.6 0.5u 0.6 0.1 0.4 3 0.05 ]
   foreach value 1 0
     alter vdata dc=$value
     delete all
     stop when v(array_lost) > 0.5
-    tran 200m 4
+    tran 200m 3 0 14m
     let last = length(time) - 1
     let fail = vddar[0]
     if last > 0
@@ -456,20 +459,28 @@ end
 let drv_cell_mv = 1000 * drv_high
 let drv_cold_mv = 1000 * cell_drv[0]
 let drv_hot_mv = 1000 * cell_drv[1]
-let canary_first_1u_mv = 1000 * canary_low[0]
-let canary_first_3u_mv = 1000 * canary_low[1]
-let canary_first_5u_mv = 1000 * canary_low[2]
-let canary_first_7u_mv = 1000 * canary_low[3]
 let canary_top_mv = 1000 * vecmax(canary_first)
 let margin_default_mv = 1000 * (canary_low[1] - drv_high)
 let margin_mv = 1000 * (vecmin(canary_low) - drv_high)
 echo "drv_cell_mv = $&drv_cell_mv"
 echo "drv_cold_mv = $&drv_cold_mv"
 echo "drv_hot_mv = $&drv_hot_mv"
-echo "canary_first_1u_mv = $&canary_first_1u_mv"
-echo "canary_first_3u_mv = $&canary_first_3u_mv"
-echo "canary_first_5u_mv = $&canary_first_5u_mv"
-echo "canary_first_7u_mv = $&canary_first_7u_mv"
+let canary_skew0_cold_mv = 1000 * canary_first[0]
+let canary_skew0_hot_mv = 1000 * canary_first[4]
+echo "canary_skew0_cold_mv = $&canary_skew0_cold_mv"
+echo "canary_skew0_hot_mv = $&canary_skew0_hot_mv"
+let canary_skew1_cold_mv = 1000 * canary_first[1]
+let canary_skew1_hot_mv = 1000 * canary_first[5]
+echo "canary_skew1_cold_mv = $&canary_skew1_cold_mv"
+echo "canary_skew1_hot_mv = $&canary_skew1_hot_mv"
+let canary_skew2_cold_mv = 1000 * canary_first[2]
+let canary_skew2_hot_mv = 1000 * canary_first[6]
+echo "canary_skew2_cold_mv = $&canary_skew2_cold_mv"
+echo "canary_skew2_hot_mv = $&canary_skew2_hot_mv"
+let canary_skew3_cold_mv = 1000 * canary_first[3]
+let canary_skew3_hot_mv = 1000 * canary_first[7]
+echo "canary_skew3_cold_mv = $&canary_skew3_cold_mv"
+echo "canary_skew3_hot_mv = $&canary_skew3_hot_mv"
 echo "canary_top_mv = $&canary_top_mv"
 echo "margin_default_mv = $&margin_default_mv"
 echo "margin_mv = $&margin_mv"

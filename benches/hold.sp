@@ -58,7 +58,7 @@ xbpswen pswen_in 0 0 vdd vdd psw_en sky130_fd_sc_hd__buf_2
 * DUT
 xdac vref d0 d1 d2 d3 d4 vdac vdd 0 dac
 xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp ska skb skc regulator
-xskew nbias skew_en skew0 skew1 ska skb skc vdd 0 skew_bias
+xskew nbias skew_en skew0 skew1 ska skb skc skp vdd 0 skew_bias
 xsw vdd 0 vddp vddar_sw pgh_en psw_en switches
 vinflow vddar_sw vddar 0
 
@@ -73,9 +73,9 @@ rperiph vddp 0 2k
 * CANARY LEAKERS
 * The leakers of the 16 canaries, drawn straight from VDDAR. A held canary passes its leaker current
 * through its pull-up, so this is the load of a row that still holds, at any code and corner.
-xleaka vddar ska 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xleakb vddar skb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xleakc vddar skc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleaka vddar ska 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleakb vddar skb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleakc vddar skc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .control
 set num_threads=1
@@ -85,7 +85,7 @@ let supply = v(vdd)
 set supply = "$&supply"
 
 * CASES
-* Sleep, then trials at SKEW 0 and 3 (one and seven leaker units), each at codes 0, 16 and 31. The
+* Sleep, then trials at SKEW 0 and 3 (four and seven leaker units), each at codes 0, 16 and 31. The
 * exposure window runs from 4.5 us after DIS_EN rises to the restore, which leaves 3 us of exposure
 * in the shortest timed hold (7.5 us). The hold rows take every case, from the trip to the restore.
 * The trial figures and the settling time take the trials.

@@ -36,16 +36,16 @@ rskew1 skew1_pin skew1 1k
 * DUT
 xdac vref d0 d1 d2 d3 d4 vdac vdd 0 dac
 xreg vdd 0 vref vdac vddar reg_en dis_en skew_en nbias cmp ska skb skc regulator
-xskew nbias skew_en skew0 skew1 ska skb skc vdd 0 skew_bias
+xskew nbias skew_en skew0 skew1 ska skb skc skp vdd 0 skew_bias
 
 * LOAD
 * The sleep load is the bleeder alone. The array leaks 1 to 40 nA (regulator_dc), which is left out,
 * since the lightest load puts the VDDAR pole lowest. The trial load adds the leakers of the 16
-* canaries at seven units, about 6 uA at tt, drawn from VDDAR through their own devices.
+* canaries at seven units, about 0.15 uA at tt, drawn from VDDAR through their own devices.
 carray vddar 0 1p
-xleaka vddar ska 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xleakb vddar skb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xleakc vddar skc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleaka vddar ska 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleakb vddar skb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleakc vddar skc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 istep vddar 0 dc 0 pulse(0 6u 20u 20n 20n 20u 100u)
 
 * The bias string (res_xhigh_po) is given its values: it overflowed a power in the resistor model

@@ -49,7 +49,7 @@ varray vddar vddar_arr 0
 xarr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr
 + vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vddar_arr 0 0 0 0 array
++ vddar_arr 0 vdd 0 0 0 vdd array
 
 * STATES
 * An operating point puts a symmetric latch at its metastable point, where both inverters conduct,

@@ -30,8 +30,19 @@ def figures(text):
     return found
 
 
-def inline(path, replace, seen=()):
-    """The deck's lines with the project's includes read in, $ROOT expanded and `replace` applied."""
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def subcircuits(path):
+    """Names of the subcircuits that a SPICE file defines."""
+    return frozenset(name.lower() for name in SUBCKT.findall(Path(path).read_text(errors="replace")))
+
+
+def inline(path, replace, seen=(), supplied=frozenset()):
+    """The deck's lines with the project's includes read in, $ROOT expanded and `replace` applied.
+
+    An include whose subcircuits the sign-off netlist already supplies (a drawn block, extracted) is left out.
+    """
     lines = []
     for line in path.read_text().splitlines():
         line = line.replace("$ROOT", str(ROOT))
@@ -42,8 +53,8 @@ def inline(path, replace, seen=()):
             target = (path.parent / match[1]).resolve()
             if not target.is_file():
                 raise SimulationError(f"{path.name}: no file {match[1]}")
-            if target not in seen:
-                lines += inline(target, replace, (*seen, path.resolve()))
+            if target not in seen and not (subcircuits(target) and subcircuits(target) <= supplied):
+                lines += inline(target, replace, (*seen, path.resolve()), supplied)
             continue
         lines.append(line)
     return lines
@@ -70,7 +81,7 @@ def run(deck, name, replace=None, folder=None):
     """Simulate one deck at the corner that sign-off set, and return its figures."""
     folder = Path(folder or os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    body = inline(deck, replace or {})
+    body = inline(deck, replace or {}, supplied=subcircuits(Path(netlist)))
     # The controller's output buffers are kit cells, which the netlist of a command bench does not carry.
     text = [f"* {name}", f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
             *link_cosim(body[1:], folder)]

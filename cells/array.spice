@@ -1,7 +1,7 @@
 .subckt array BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WLC VDDAR VSS SKA SKB SKC
++ WLC VDDAR VSS VDD SKA SKB SKC SKP
 
 * DATA ROWS
 xw0b0 BL0 BLB0 WL0 VDDAR VSS bitcell
@@ -277,21 +277,118 @@ xw15b14 BL14 BLB14 WL15 VDDAR VSS bitcell
 xw15b15 BL15 BLB15 WL15 VDDAR VSS bitcell
 
 * CANARY ROW
-xcanary0 BL0 BLB0 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary1 BL1 BLB1 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary2 BL2 BLB2 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary3 BL3 BLB3 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary4 BL4 BLB4 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary5 BL5 BLB5 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary6 BL6 BLB6 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary7 BL7 BLB7 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary8 BL8 BLB8 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary9 BL9 BLB9 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary10 BL10 BLB10 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary11 BL11 BLB11 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary12 BL12 BLB12 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary13 BL13 BLB13 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary14 BL14 BLB14 WLC VDDAR VSS SKA SKB SKC canary_cell
-xcanary15 BL15 BLB15 WLC VDDAR VSS SKA SKB SKC canary_cell
+xcanary0 BL0 BLB0 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary1 BL1 BLB1 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary2 BL2 BLB2 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary3 BL3 BLB3 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary4 BL4 BLB4 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary5 BL5 BLB5 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary6 BL6 BLB6 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary7 BL7 BLB7 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary8 BL8 BLB8 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary9 BL9 BLB9 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary10 BL10 BLB10 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary11 BL11 BLB11 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary12 BL12 BLB12 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary13 BL13 BLB13 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary14 BL14 BLB14 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary15 BL15 BLB15 WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+
+* DUMMY ROWS
+* Below the canary row, between it and word 0, and above word 15; word lines held at VSS.
+xdbot_l VDDAR VSS VSS VDDAR VSS bitcell
+xdbot_b0 BL0 BLB0 VSS VDDAR VSS bitcell
+xdbot_b1 BL1 BLB1 VSS VDDAR VSS bitcell
+xdbot_b2 BL2 BLB2 VSS VDDAR VSS bitcell
+xdbot_b3 BL3 BLB3 VSS VDDAR VSS bitcell
+xdbot_b4 BL4 BLB4 VSS VDDAR VSS bitcell
+xdbot_b5 BL5 BLB5 VSS VDDAR VSS bitcell
+xdbot_b6 BL6 BLB6 VSS VDDAR VSS bitcell
+xdbot_b7 BL7 BLB7 VSS VDDAR VSS bitcell
+xdbot_b8 BL8 BLB8 VSS VDDAR VSS bitcell
+xdbot_b9 BL9 BLB9 VSS VDDAR VSS bitcell
+xdbot_b10 BL10 BLB10 VSS VDDAR VSS bitcell
+xdbot_b11 BL11 BLB11 VSS VDDAR VSS bitcell
+xdbot_b12 BL12 BLB12 VSS VDDAR VSS bitcell
+xdbot_b13 BL13 BLB13 VSS VDDAR VSS bitcell
+xdbot_b14 BL14 BLB14 VSS VDDAR VSS bitcell
+xdbot_b15 BL15 BLB15 VSS VDDAR VSS bitcell
+xdbot_r VDDAR VSS VSS VDDAR VSS bitcell
+
+xdsep_l VDDAR VSS VSS VDDAR VSS bitcell
+xdsep_b0 BL0 BLB0 VSS VDDAR VSS bitcell
+xdsep_b1 BL1 BLB1 VSS VDDAR VSS bitcell
+xdsep_b2 BL2 BLB2 VSS VDDAR VSS bitcell
+xdsep_b3 BL3 BLB3 VSS VDDAR VSS bitcell
+xdsep_b4 BL4 BLB4 VSS VDDAR VSS bitcell
+xdsep_b5 BL5 BLB5 VSS VDDAR VSS bitcell
+xdsep_b6 BL6 BLB6 VSS VDDAR VSS bitcell
+xdsep_b7 BL7 BLB7 VSS VDDAR VSS bitcell
+xdsep_b8 BL8 BLB8 VSS VDDAR VSS bitcell
+xdsep_b9 BL9 BLB9 VSS VDDAR VSS bitcell
+xdsep_b10 BL10 BLB10 VSS VDDAR VSS bitcell
+xdsep_b11 BL11 BLB11 VSS VDDAR VSS bitcell
+xdsep_b12 BL12 BLB12 VSS VDDAR VSS bitcell
+xdsep_b13 BL13 BLB13 VSS VDDAR VSS bitcell
+xdsep_b14 BL14 BLB14 VSS VDDAR VSS bitcell
+xdsep_b15 BL15 BLB15 VSS VDDAR VSS bitcell
+xdsep_r VDDAR VSS VSS VDDAR VSS bitcell
+
+xdtop_l VDDAR VSS VSS VDDAR VSS bitcell
+xdtop_b0 BL0 BLB0 VSS VDDAR VSS bitcell
+xdtop_b1 BL1 BLB1 VSS VDDAR VSS bitcell
+xdtop_b2 BL2 BLB2 VSS VDDAR VSS bitcell
+xdtop_b3 BL3 BLB3 VSS VDDAR VSS bitcell
+xdtop_b4 BL4 BLB4 VSS VDDAR VSS bitcell
+xdtop_b5 BL5 BLB5 VSS VDDAR VSS bitcell
+xdtop_b6 BL6 BLB6 VSS VDDAR VSS bitcell
+xdtop_b7 BL7 BLB7 VSS VDDAR VSS bitcell
+xdtop_b8 BL8 BLB8 VSS VDDAR VSS bitcell
+xdtop_b9 BL9 BLB9 VSS VDDAR VSS bitcell
+xdtop_b10 BL10 BLB10 VSS VDDAR VSS bitcell
+xdtop_b11 BL11 BLB11 VSS VDDAR VSS bitcell
+xdtop_b12 BL12 BLB12 VSS VDDAR VSS bitcell
+xdtop_b13 BL13 BLB13 VSS VDDAR VSS bitcell
+xdtop_b14 BL14 BLB14 VSS VDDAR VSS bitcell
+xdtop_b15 BL15 BLB15 VSS VDDAR VSS bitcell
+xdtop_r VDDAR VSS VSS VDDAR VSS bitcell
+
+* DUMMY COLUMNS
+* Each side column ties BL to VDDAR and BLB to VSS and shares its row's word line, since the word-line
+* poly runs through it.
+xdl_w0 VDDAR VSS WL0 VDDAR VSS bitcell
+xdr_w0 VDDAR VSS WL0 VDDAR VSS bitcell
+xdl_w1 VDDAR VSS WL1 VDDAR VSS bitcell
+xdr_w1 VDDAR VSS WL1 VDDAR VSS bitcell
+xdl_w2 VDDAR VSS WL2 VDDAR VSS bitcell
+xdr_w2 VDDAR VSS WL2 VDDAR VSS bitcell
+xdl_w3 VDDAR VSS WL3 VDDAR VSS bitcell
+xdr_w3 VDDAR VSS WL3 VDDAR VSS bitcell
+xdl_w4 VDDAR VSS WL4 VDDAR VSS bitcell
+xdr_w4 VDDAR VSS WL4 VDDAR VSS bitcell
+xdl_w5 VDDAR VSS WL5 VDDAR VSS bitcell
+xdr_w5 VDDAR VSS WL5 VDDAR VSS bitcell
+xdl_w6 VDDAR VSS WL6 VDDAR VSS bitcell
+xdr_w6 VDDAR VSS WL6 VDDAR VSS bitcell
+xdl_w7 VDDAR VSS WL7 VDDAR VSS bitcell
+xdr_w7 VDDAR VSS WL7 VDDAR VSS bitcell
+xdl_w8 VDDAR VSS WL8 VDDAR VSS bitcell
+xdr_w8 VDDAR VSS WL8 VDDAR VSS bitcell
+xdl_w9 VDDAR VSS WL9 VDDAR VSS bitcell
+xdr_w9 VDDAR VSS WL9 VDDAR VSS bitcell
+xdl_w10 VDDAR VSS WL10 VDDAR VSS bitcell
+xdr_w10 VDDAR VSS WL10 VDDAR VSS bitcell
+xdl_w11 VDDAR VSS WL11 VDDAR VSS bitcell
+xdr_w11 VDDAR VSS WL11 VDDAR VSS bitcell
+xdl_w12 VDDAR VSS WL12 VDDAR VSS bitcell
+xdr_w12 VDDAR VSS WL12 VDDAR VSS bitcell
+xdl_w13 VDDAR VSS WL13 VDDAR VSS bitcell
+xdr_w13 VDDAR VSS WL13 VDDAR VSS bitcell
+xdl_w14 VDDAR VSS WL14 VDDAR VSS bitcell
+xdr_w14 VDDAR VSS WL14 VDDAR VSS bitcell
+xdl_w15 VDDAR VSS WL15 VDDAR VSS bitcell
+xdr_w15 VDDAR VSS WL15 VDDAR VSS bitcell
+xcanary_l VDDAR VSS WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
+xcanary_r VDDAR VSS WLC VDDAR VSS VDD SKA SKB SKC SKP canary_cell
 
 .ends array

@@ -16,13 +16,13 @@ Xctrl CLK RST_N CS WE CAL SLEEP CMP TIMER_DONE ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1
 Xswitches VDD VSS VDDP VDDAR PGH_EN PSW_EN switches
 Xdac VREF DC0 DC1 DC2 DC3 DC4 VDAC VDD VSS dac
 Xregulator VDD VSS VREF VDAC VDDAR REG_EN DIS_EN SKEW_EN NBIAS CMP SKA SKB SKC regulator
-Xskew NBIAS SKEW_EN SKEW0 SKEW1 SKA SKB SKC VDD VSS skew_bias
+Xskew NBIAS SKEW_EN SKEW0 SKEW1 SKA SKB SKC SKP VDD VSS skew_bias
 Xtimer TIMER_RUN SKEW_EN SLEEP SLEEP_ACK TIMER_DONE CLK_REQ NBIAS VDD VSS hold_timer
 
 * ARRAY
 Xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLC VDDAR VSS SKA SKB SKC array
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLC VDDAR VSS VDD SKA SKB SKC SKP array
 
 * PERIPHERY
 Xtiming CLK ACC WR HOLD PRE_B WL_EN SAE WEN VDDP VDD VSS timing
@@ -46,60 +46,11 @@ Xcolumn14 BL14 BLB14 WD14 DOUT14 PRE_GATE WEN_GATE SAE ISO_GATE HOLD_B ISO VDDP 
 Xcolumn15 BL15 BLB15 WD15 DOUT15 PRE_GATE WEN_GATE SAE ISO_GATE HOLD_B ISO VDDP VDDAR VDD VSS column
 
 * WIRE LOADS
-* Estimates for the schematic. They sit outside the array so that the drawn array can replace it alone.
-Cbl0 BL0 VSS 15f
-Cblb0 BLB0 VSS 15f
-Cbl1 BL1 VSS 15f
-Cblb1 BLB1 VSS 15f
-Cbl2 BL2 VSS 15f
-Cblb2 BLB2 VSS 15f
-Cbl3 BL3 VSS 15f
-Cblb3 BLB3 VSS 15f
-Cbl4 BL4 VSS 15f
-Cblb4 BLB4 VSS 15f
-Cbl5 BL5 VSS 15f
-Cblb5 BLB5 VSS 15f
-Cbl6 BL6 VSS 15f
-Cblb6 BLB6 VSS 15f
-Cbl7 BL7 VSS 15f
-Cblb7 BLB7 VSS 15f
-Cbl8 BL8 VSS 15f
-Cblb8 BLB8 VSS 15f
-Cbl9 BL9 VSS 15f
-Cblb9 BLB9 VSS 15f
-Cbl10 BL10 VSS 15f
-Cblb10 BLB10 VSS 15f
-Cbl11 BL11 VSS 15f
-Cblb11 BLB11 VSS 15f
-Cbl12 BL12 VSS 15f
-Cblb12 BLB12 VSS 15f
-Cbl13 BL13 VSS 15f
-Cblb13 BLB13 VSS 15f
-Cbl14 BL14 VSS 15f
-Cblb14 BLB14 VSS 15f
-Cbl15 BL15 VSS 15f
-Cblb15 BLB15 VSS 15f
-Cwl0 WL0 VSS 10f
-Cwl1 WL1 VSS 10f
-Cwl2 WL2 VSS 10f
-Cwl3 WL3 VSS 10f
-Cwl4 WL4 VSS 10f
-Cwl5 WL5 VSS 10f
-Cwl6 WL6 VSS 10f
-Cwl7 WL7 VSS 10f
-Cwl8 WL8 VSS 10f
-Cwl9 WL9 VSS 10f
-Cwl10 WL10 VSS 10f
-Cwl11 WL11 VSS 10f
-Cwl12 WL12 VSS 10f
-Cwl13 WL13 VSS 10f
-Cwl14 WL14 VSS 10f
-Cwl15 WL15 VSS 10f
-Cwlc WLC VSS 10f
+* Estimates for the periphery. The array's own wires are in its extracted netlist, and the reduced
+* array carries their estimates.
 Cpre_gate PRE_GATE VSS 20f
 Cwen_gate WEN_GATE VSS 20f
 Ciso_gate ISO_GATE VSS 20f
 Chold_b HOLD_B VSS 20f
-Cvddar VDDAR VSS 200f
 Cvddp VDDP VSS 500f
 .ends

@@ -110,14 +110,15 @@ xcc rz VDDAR sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ about 2 pF
 * Against the L = 4 um leaker, W = 1 um at L = 1 um runs 16% strong at fs and W = 0.5 um runs 15%
 * strong at sf, so the canary part mixes the two. Its counts are trimmed on the hold testbench: the
 * header runs weaker than the diode at seven units and the top code, where it has the least headroom.
-xgrepsink grep_src NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 NBIAS units against 12, five ran the SKEW 0 preset strong
-xgrepska1 grep_src SKA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the W=0.5 part, 6 x 16 leaker units
-xgrepska2 grep_src SKA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgrepskb1 grep_src SKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 x 32 leaker units
-xgrepskb2 grep_src SKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=36 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgrepskc1 grep_src SKC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=56 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 x 64 leaker units
-xgrepskc2 grep_src SKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=72 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgrepsw grep rep_on grep_src VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to 60 uA at ff_hot with seven units
+xgrepsink grep_src NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the W=0.5 part about 6 NBIAS units against 12, since the leakers now add only a few nA
+xgrepsink2 grep_src NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgrepska1 grep_src SKA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=56 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the W=0.5 part, 6 x 64 leaker units
+xgrepska2 grep_src SKA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=72 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgrepskb1 grep_src SKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 x 16 leaker units
+xgrepskb2 grep_src SKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgrepskc1 grep_src SKC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 x 32 leaker units
+xgrepskc2 grep_src SKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=36 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgrepsw grep rep_on grep_src VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few uA, six times the bleeder and the leakers
 xgrepdiode grep grep VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six times the header
 
 * During the discharge Cc draws about Cc/C(VDDAR) of the discharge current through the Rz hold gate

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirement and the plan. Each finding
 below came with a failing case worked by hand. A second review of the plan added cases 9 to 12. A review of the
 first cut and its measurements added cases 13 to 20, and the plan for the hold timer and the clock request went
-to a reviewer who had no part in it and got only the requirement and the plan (cases 21 to 29). The table gives
+to a reviewer who had no part in it and got only the requirement and the plan (cases 21 to 29). Cases 32 and 33 were
+found in the testbench runs of the canary's redesign and of the drawn array. The table gives
 the fix that the design carries and the testbench row that covers it. Where a case is not covered yet, the row
 is on the open-items list (signoff/pending) and says so.
 
@@ -21,8 +22,9 @@ is on the open-items list (signoff/pending) and says so.
      - Canaries skewed only by off-state leakers move their weak node by about 0.2 mV/us at tt, so no canary
        flips in a hold of a few microseconds, every trial passes and the code ends far too low.
      - blocks the requirement
-     - The reverse assist is a bias current mirrored from the regulator bias into leaker units selected by
-       SKEW. T_HOLD is 3 us.
+     - The reverse assist is a bias current mirrored from the regulator bias, into leaker units on the high
+       node selected by SKEW and a PMOS source on the low node. The canaries' exposure is timed by the hold
+       timer (case 24).
      - canary_flip (flip_us, every corner, every SKEW setting); search prints the loop-set voltage
    * - 2
      - In a trial hold with VDDP on, the sense-amplifier PMOS push current through the keepers into VDDAR, which
@@ -51,14 +53,15 @@ is on the open-items list (signoff/pending) and says so.
    * - 6
      - A nominal canary margin of 80 mV leaves about 40% of mismatch samples below 40 mV.
      - likely fails the canary margin row
-     - The median margin per sample is at least 100 mV at the hot corners, and the bitcell pull-up length is
-       chosen for a tight retention-voltage spread.
-     - drv (margin_mv, 5 samples, every corner)
+     - The bitcell pull-up length is chosen for a tight retention-voltage spread, and every SKEW setting keeps
+       at least 57 mV in every sample (drv before the CI run). The default setting's margin is 67 to 159 mV,
+       above the project's own aim of 100 mV (case 32).
+     - drv (margin_mv and margin_default_mv, 5 samples, every corner)
    * - 7
      - In the installed kit sf is fast NMOS with slow PMOS, so the write corner is fs at 70 C, not sf_cold.
      - likely fails rw at fs_hot
      - The corners are tt, ss_cold, ff_hot, sf_hot and fs_hot, and write and SAE delay are sized at fs_hot.
-     - rw at every corner; the crossing run of rw at fs and 0 C is not run yet
+     - rw at every corner; rw at fs, 0 C and 1.62 V among the crossing runs (`make crossings`)
    * - 8
      - The CPU budget summed to more than the CI aim.
      - degrades the CI aim
@@ -80,8 +83,8 @@ is on the open-items list (signoff/pending) and says so.
      - At SKEW = 0 (one leaker unit) the canary failure voltage drops by about 45 mV and its flip takes about
        three times longer, so trials that should fail pass.
      - loses data at a legal pin setting
-     - The leaker unit is 0.5/4 um, about 50 nA from the NBIAS mirror, so that one unit still flips a canary in
-       time and keeps the margin.
+     - SKEW selects 4 to 7 leaker units of a few nA, so the settings lie within 2 to 12 mV of one another,
+       and every setting flips within 2 us and keeps the margin.
      - drv (margin_mv is the worst of the four settings) and canary_flip (flip_us is the worst of the four)
    * - 11
      - A discharge that times out in every trial leaves the canaries near full supply, so bisection ends at
@@ -230,4 +233,24 @@ is on the open-items list (signoff/pending) and says so.
        whole-loop run whose VREF leaves 1.15 to 1.25 V after the power-up ramp counts as unfinished, so a
        state of this kind elsewhere fails its row.
      - search, retention, macro, wake and sleep (vref_min_mv, vref_max_mv); drv at every corner and sample
+   * - 32
+     - Found in the drv runs of the first cut: the canaries failed 163 to 302 mV above the worst cell at the
+       default SKEW, because 50 nA leakers made them fail near the pull-up's threshold while the worst cell
+       fails in subthreshold, and because they were skewed on the high node only while the worst cell at
+       fs_hot loses its low node. The loop set VDDAR 480 to 760 mV.
+     - wastes the technique's power saving
+     - The canary is skewed on both nodes with currents of a few nA, and its low-side devices are a third as
+       wide, so it still flips within 2 us. The default setting's margin fell to 67 to 159 mV. Lower needs a
+       canary that fails where its devices carry less current, and its flip then outlasts the 2 us that the
+       exposure allows; three attempts are in the design notes (Canary tracking). Listed in signoff/pending.
+     - drv (margin_default_mv for the canary_tracking row, margin_mv), canary_flip (flip_us), hold (trial rows),
+       at every corner
+   * - 33
+     - Found while checking the drawn array: with 50 ns time steps and no breakpoint inside the 0.2 us return of
+       VDDAR, ngspice flipped 14 to 19 cells of the extracted array at tt and 128 at ff_hot.
+     - makes the retention rows fail falsely
+     - The array's own testbench puts a point every 10 ns in the return, and the whole-loop testbenches cap the
+       step at 20 ns (10 ns in rw).
+     - array_hold (extracted array, every corner); retention_256 and rw_checkerboard on the extracted array at
+       every corner
 

@@ -40,7 +40,7 @@ SystemVerilog co-simulated in ngspice through d_cosim and Icarus, and the whole 
 | CODE[4:0] | out | calibrated code, 0.30 V + 20 mV per step |
 | SLEEP | in | sleep request, a level |
 | SLEEP_ACK, READY | out | in sleep; accesses are accepted |
-| SKEW[1:0] | in, static | canary reverse assist: 1, 3, 5 or 7 leaker units (default 1, three units) |
+| SKEW[1:0] | in, static | canary reverse assist: 4, 5, 6 or 7 leaker units on the high node (default 1, five units) |
 | VDD, VSS, VREF | supply | |
 
 The array must be written after calibration, because a calibration trial writes the canary row through the
@@ -136,6 +136,25 @@ machine that day (search at tt 482 s, macro 1,055 s), so the 60-minute aim holds
 specification's rows, so the macro run (986 s) starts last, once every other run has started, and is the
 last to end.
 
+## Layout
+
+The 16 x 16 array with its canary row is drawn by one klayout.db script, layout/array.py, which `make` runs
+to build build/gds/array.gds (never committed). Every data cell has the same orientation and neighbours, a
+dummy row and a dummy column sit at every edge, so that no data cell or canary is at the array's edge, and
+n-well and substrate taps are spaced within the PDK's latch-up rule. Word lines and bit lines run on metal, and
+every port of the array subcircuit has a labelled pin. The bitcell is 5.13 x 2.02 um, a canary is 14 bitcell
+rows tall, and the array is 92.3 x 66.7 um. signoff/array.toml signs the array off alone: DRC in the PDK's
+KLayout deck and Magic's rules, LVS, and a capacitance extraction, with one row of its own (a checkerboard held
+at 0.30 V on the extracted array at every corner). In signoff/niakeep.toml the array has its layout, so every
+testbench that takes the full array (rw, retention, macro, sleep, drv, regulator_dc) simulates the extracted
+netlist. The search and wake testbenches keep the reduced schematic array, which carries estimated loads for
+the full array's wires.
+
+![Drawn array](doc/array_layout.png)
+
+The picture is made by `make array-picture` (layout/plot.py) from the GDS of the commit that it was committed
+with.
+
 ## Build and check
 
 The project needs the tools of this machine's kind: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3
@@ -147,6 +166,8 @@ off; `SIGNOFF OPEN` means that every failing item is on the open-items list, sig
 |---|---|
 | `make macro` | the main job: builds the controller and the pin drivers, then runs the whole-macro testbench at tt and prints its figures (about 17 CPU minutes) |
 | `make test` | the project's own tests: the Python measurement and pin-driver code, and the controller co-simulation in ngspice |
+| `make crossings` | every block's shortest testbench at the supply, temperature and resistor crossings that the locked corners leave out, outside CI; writes doc/crossings.md |
+| `make array-picture` | redraws doc/array_layout.png from the built GDS |
 | `make ci` | what CI runs (`bash .ci/run`): build, `signoff run` on every configuration in signoff/, the run cost of every whole-loop run, the open items, and the tests |
 
 ## Layout of the repository
@@ -154,6 +175,7 @@ off; `SIGNOFF OPEN` means that every failing item is on the open-items list, sig
 | Folder | Content |
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
+| layout/ | the array's layout script and its picture script |
 | rtl/ | the controller |
 | tb/ | the controller's self-checking Icarus testbench |
 | benches/ | ngspice testbenches, the testbench harness with its gated clock, the pin-driver generator and the search and retention scripts |

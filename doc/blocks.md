@@ -10,10 +10,10 @@ outputs of always-on blocks swing between VSS and VDD. Control signals are activ
 | Block | Ports, in order | Notes |
 |---|---|---|
 | bitcell | BL BLB WL VDDAR VSS | 6T; node Q sits on the BL side, so a stored 1 reads as BL high |
-| canary_cell | BL BLB WL VDDAR VSS SKA SKB SKC | same 6T, every device at least 4x the area; NMOS leakers on Q in groups of 1 (SKA), 2 (SKB) and 4 (SKC) units; the weak value is Q = 1 |
-| skew_bias | NBIAS SKEW_EN SKEW0 SKEW1 SKA SKB SKC VDD VSS | drives SKA to NBIAS while SKEW_EN, SKB while SKEW_EN and SKEW0, SKC while SKEW_EN and SKEW1; a line that is off is held at VSS, so 1, 3, 5 or 7 units are on |
-| array | BL0..BL15 BLB0..BLB15 WL0..WL15 WLC VDDAR VSS SKA SKB SKC | 16 rows of bitcells (row r is word r, column i is bit i) and the canary row on WLC, on the same bit lines |
-| array_reduced | same ports as array | the canary row, word 0 in full and column 0 in full; the search and wake testbenches use it |
+| canary_cell | BL BLB WL VDDAR VSS VDD SKA SKB SKC SKP | the 6T with a larger latch; NMOS leakers on Q in groups of 4 (SKA), 1 (SKB) and 2 (SKC) units of a few nA, and a PMOS source of about 4 nA from VDD into QB on SKP; the weak value is Q = 1 |
+| skew_bias | NBIAS SKEW_EN SKEW0 SKEW1 SKA SKB SKC SKP VDD VSS | while SKEW_EN, one NBIAS unit runs the PMOS diode on SKP and a mirror into the NMOS diode whose gate SKA carries, SKB while SKEW0 and SKC while SKEW1; a line that is off is held at VSS and SKP at VDD, so 4, 5, 6 or 7 units are on |
+| array | BL0..BL15 BLB0..BLB15 WL0..WL15 WLC VDDAR VSS VDD SKA SKB SKC SKP | 16 rows of bitcells (row r is word r, column i is bit i) and the canary row on WLC, on the same bit lines, with dummy rows and columns at every edge; drawn (layout/array.py) and simulated from its extracted netlist |
+| array_reduced | same ports as array | the canary row, word 0 in full and column 0 in full, with estimated loads for the full array's wires; the search and wake testbenches use it |
 | column | BL BLB DIN DOUT PRE_GATE WEN_GATE SAE ISO_GATE HOLD_B ISO VDDP VDDAR VDD VSS | precharge and equaliser while PRE_GATE is low, write driver while WEN_GATE, latch sense amplifier behind isolation that is open while ISO_GATE is low and fires from ISO_GATE, output latch on SAE, BL keepers on while HOLD_B is low, DOUT clamp to 0 on ISO |
 | column_gate | PRE_B WEN SAE HOLD PRE_GATE WEN_GATE ISO_GATE HOLD_B VDD VSS | one for the 16 columns, on VDD: PRE_GATE = PRE_B or HOLD, ISO_GATE = SAE or HOLD, WEN_GATE = WEN and not HOLD, HOLD_B = not HOLD; every PMOS that is off in HOLD is HVT |
 | rowdec | A0 A1 A2 A3 CANSEL WL_EN HOLD WL0..WL15 WLC VDDP VDD VSS | WL of the addressed row, or WLC when CANSEL, high while WL_EN; every WL and WLC clamped to VSS in HOLD |

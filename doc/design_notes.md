@@ -125,6 +125,61 @@ design now.
   runs gave a margin (worst 99.4 mV, fs_hot sample 4), and VREF stayed within 1,198.5 to 1,199.7 mV after the
   ramp in every whole-loop run.
 
+## Canary tracking
+
+- **The canaries failed 163 to 302 mV above the worst cell** at the default SKEW (drv, CI run at commit
+  509cb47), so the loop set VDDAR 480 to 760 mV over corners. Two causes. The leakers sank about 50 nA a unit
+  from NBIAS, so a canary failed where its pull-up could carry that current, near the pull-up's threshold,
+  while the array's worst cell fails in deep subthreshold. And the canary was skewed on its high node only,
+  while at fs_hot the worst cell loses its low node (fast pull-up leakage against a slow pull-down), so the
+  canary fell furthest below the array exactly there (163 mV against about 280 mV elsewhere).
+- **Fix.** The canary is skewed on both nodes, as a mismatched cell is. Its high node still carries NMOS
+  leakers, now at a few nA a unit from a wide NMOS diode in skew_bias (1/80 of one NBIAS unit), and its low
+  node takes a PMOS source of about 4 nA from VDD, mirrored from a PMOS diode in skew_bias (SKP). Both are
+  off outside calibration. The two skews add, since each closes one lobe of the cell's butterfly, and the
+  canary's pull-down and access devices on the low side were cut to a third (W = 3 and 1.5 um) so that the
+  low node moves fast once the cell gives way. SKEW[1:0] now selects 4, 5, 6 or 7 leaker units, because a
+  canary that moves 2 to 12 mV a setting is easier to place between the 40 mV floor and the array than one
+  that moved 70 mV between its first two settings. The settings act on the high node only, so they move the
+  canary least where its low node sets the failure (fs_hot). The regulator's preset replica was rescaled to the new units
+  (and its bleeder part cut from 4 to 2.5 unit devices, because the preset ran 5.9 mV over the code at
+  ss_cold once the canary load had all but gone).
+- **The drv testbench now resolves about 2 mV.** Its ramps are capped at 0.15 ms (canaries, 11.5 mV/ms) and
+  14 ms (array, 0.14 V/s), and each failure is read at the midpoint of the last step, so both the first
+  canary and the worst cell are read within about 1 mV. It also prints each setting's first failure at 0 and
+  70 C.
+- **The default setting's margin is still above 100 mV**, the project's own canary_tracking row. A canary
+  that fails close to the array's floor fails where its devices carry little current, and the time that it
+  takes to flip grows about e-fold for every 35 to 40 mV that its failure voltage is lowered, because its
+  node capacitance scales with the same devices that carry the current. The canary_flip_time row (2 us at
+  20 mV below the static failure, which the hold timer's exposure needs) therefore sets the lowest margin
+  that this canary can reach. Three attempts are recorded below, each with `signoff sim` on drv and
+  canary_flip.
+
+| Attempt | Skew | Default margin (drv) | Slowest flip (canary_flip) |
+|---|---|---|---|
+| 1 | leakers at 1.3 nA a unit (4 to 7 units), PMOS source of 5 nA on the low node, canary as before | 58 to 149 mV (sf_hot 47 mV at SKEW 0) | 2.68 us at ss_cold |
+| 2 | leaker gate from a pfet_01v8_lvt diode, so the leak follows the PMOS threshold less the NMOS one, with a 1.7 nA source; low-side devices cut to a third | 53 to 73 mV at tt (5 samples); 47 to 62 mV over corners without mismatch | 3.7 to 5.6 us at tt, ss_cold and fs_hot |
+| 3 | as attempt 2 with the 5 nA source | 72 to 105 mV over corners without mismatch | 3.1 us at tt, 2.1 us at ss_cold |
+| design | as attempt 1 with the low-side devices cut to a third and a 4 nA source | see the table below | 1.73 us at ss_cold |
+
+The design's tracking, drv with 5 samples at every corner (`signoff sim`, before the CI run). Worst cells and
+margins are the range over the samples, canary failures their mean, all in mV. The margin takes the lower
+canary of 0 and 70 C against the higher cell, since calibration and sleep can be at different temperatures.
+
+| Corner | Worst cell, 0 C | Worst cell, 70 C | First canary, 0 C (SKEW 0 / 1 / 2 / 3) | First canary, 70 C (SKEW 0 / 1 / 2 / 3) | Margin, default | Margin, every setting |
+|---|---|---|---|---|---|---|
+| tt | 237 to 250 | 152 to 168 | 525 / 535 / 544 / 551 | 374 / 378 / 382 / 386 | 124 to 138 | 120 to 133 |
+| ss_cold | 282 to 294 | 138 to 154 | 551 / 561 / 569 / 576 | 402 / 407 / 410 / 414 | 108 to 126 | 104 to 121 |
+| ff_hot | 195 to 207 | 170 to 185 | 497 / 507 / 516 / 523 | 351 / 356 / 360 / 364 | 146 to 159 | 141 to 154 |
+| sf_hot | 317 to 332 | 178 to 190 | 605 / 618 / 628 / 636 | 396 / 406 / 415 / 424 | 67 to 87 | 57 to 76 |
+| fs_hot | 235 to 247 | 285 to 301 | 506 / 509 / 512 / 515 | 400 / 402 / 405 / 406 | 102 to 116 | 101 to 113 |
+
+- Attempt 2 tracks the array best, since its leak follows the same threshold difference as the worst
+  cell's, but its failure is set by the low node alone at four corners, and that side flips slowly.
+  Attempt 3 buys speed with current and loses the margin again. The design keeps the constant-current skew
+  of attempt 1 with the faster low side, which is the lowest margin found with every flip within 2 us.
+
 ## Simulation cost
 
 A whole-loop run is budgeted by its clocked cycles, since each clock edge costs ngspice time points whether or
@@ -199,6 +254,6 @@ machine while other runs shared it.
 
 ## Open
 
-- **The canaries sit far above the array.** The first canary fails 163 to 302 mV above the worst cell at the
-  default SKEW (drv), so the loop sets VDDAR at 480 to 760 mV over corners, well above the array's floor.
+- **The canaries sit above the array by more than 100 mV at most corners** at the default SKEW (see Canary
+  tracking), against the project's own aim of at most 100 mV.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
