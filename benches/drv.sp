@@ -2,7 +2,7 @@
 
 .include ../cells/bitcell.spice
 .include ../cells/canary_cell.spice
-.include ../cells/array.spice
+.include ../build/cells/array_schematic.spice
 .include ../cells/skew_bias.spice
 .include ../cells/dac.spice
 .include ../cells/error_amp.spice
@@ -61,7 +61,7 @@ bblb blb_src 0 v = v(vddar) * (1 - v(force) * v(data))
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
-+ vddar 0 vdd ska skb skc skp array
++ vddar 0 vdd ska skb skc skp array_schematic
 
 rbl0 bl_src bl0 1k
 rblb0 blb_src blb0 1k

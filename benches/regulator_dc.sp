@@ -5,7 +5,7 @@ regulator_dc: array supply against the DAC target over all 32 codes, loaded by t
 .include ../cells/regulator.spice
 .include ../cells/bitcell.spice
 .include ../cells/canary_cell.spice
-.include ../cells/array.spice
+.include ../build/cells/array_schematic.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -49,7 +49,7 @@ varray vddar vddar_arr 0
 xarr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr
 + vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr vddar_arr
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vddar_arr 0 vdd 0 0 0 vdd array
++ vddar_arr 0 vdd 0 0 0 vdd array_schematic
 
 * STATES
 * An operating point puts a symmetric latch at its metastable point, where both inverters conduct,

@@ -145,10 +145,11 @@ n-well and substrate taps are spaced within the PDK's latch-up rule. Word lines 
 every port of the array subcircuit has a labelled pin. The bitcell is 5.13 x 2.02 um, a canary is 14 bitcell
 rows tall, and the array is 92.3 x 66.7 um. signoff/array.toml signs the array off alone: DRC in the PDK's
 KLayout deck and Magic's rules, LVS, and a capacitance extraction, with one row of its own (a checkerboard held
-at 0.30 V on the extracted array at every corner). In signoff/niakeep.toml the array has its layout, so every
-testbench that takes the full array (rw, retention, macro, sleep, drv, regulator_dc) simulates the extracted
-netlist. The search and wake testbenches keep the reduced schematic array, which carries estimated loads for
-the full array's wires.
+at 0.30 V on the extracted array at every corner). In signoff/niakeep.toml the array has its layout, so the
+testbenches that run the full array in time (rw, retention, macro, sleep) simulate the extracted netlist. drv
+and regulator_dc hold the array at DC, where wiring capacitance plays no part, and take the schematic array
+under another name, since the extracted netlist more than doubled their run time. The search and wake
+testbenches keep the reduced schematic array, which carries estimated loads for the full array's wires.
 
 ![Drawn array](doc/array_layout.png)
 
