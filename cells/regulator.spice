@@ -107,9 +107,9 @@ xcc rz VDDAR sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ about 2 pF
 * header carries the load that it will see at the trip. The replica mirrors the bleeder from NBIAS and,
 * during calibration, the selected canary leakers from SKA, SKB and SKC, which carry exactly the
 * leaker bias. Six times the load keeps the replica stiff against the Cc current of the discharge.
-* Against the L = 4 um leaker, W = 1 um at L = 1 um runs 16% strong at fs and W = 0.5 um runs 15%
-* strong at sf, so the canary part mixes the two. Its counts are trimmed on the hold testbench: the
-* header runs weaker than the diode at seven units and the top code, where it has the least headroom.
+* The canary part mixes W = 1 um and W = 0.5 um at L = 1 um, which ran 16% strong at fs and 15% strong at
+* sf against the L = 4 um leaker when the leakers sank 50 nA a unit. At a few nA a unit it carries little of
+* the preset, and the bleeder part is trimmed on the hold testbench (trial overshoot at ss_cold).
 xgrepsink grep_src NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the W=0.5 part about 6 NBIAS units against 12, since the leakers now add only a few nA
 xgrepsink2 grep_src NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgrepska1 grep_src SKA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=56 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the W=0.5 part, 6 x 64 leaker units

@@ -54,7 +54,8 @@ is on the open-items list (signoff/pending) and says so.
      - A nominal canary margin of 80 mV leaves about 40% of mismatch samples below 40 mV.
      - likely fails the canary margin row
      - The bitcell pull-up length is chosen for a tight retention-voltage spread, and every SKEW setting keeps
-       at least 57 mV in every sample (drv before the CI run). The default setting's margin is 67 to 159 mV,
+       at least 49.1 mV in every sample (drv, CI run at commit 714f8dc). The default setting's margin is 59.5
+       to 161.1 mV,
        above the project's own aim of 100 mV (case 32).
      - drv (margin_mv and margin_default_mv, 5 samples, every corner)
    * - 7
@@ -177,7 +178,7 @@ is on the open-items list (signoff/pending) and says so.
        flags it.
      - degrades the exposure budget
      - None in the circuit. The longest discharge and settling (3.78 us at fs_hot) leave at least 3.8 us of the
-       shortest timer (7.65 us at ff_hot), against a worst flip time of 1.59 us (canary_flip at ss_cold).
+       shortest timer (7.65 us at ff_hot), against a worst flip time of 1.73 us (canary_flip at ss_cold, CI run at commit 714f8dc).
      - search (exposure_us, the shortest exposure of the passing trials, at every corner); hold (discharge_us,
        settle_us); hold_timer (timer_us)
    * - 25
@@ -240,7 +241,7 @@ is on the open-items list (signoff/pending) and says so.
        fs_hot loses its low node. The loop set VDDAR 480 to 760 mV.
      - wastes the technique's power saving
      - The canary is skewed on both nodes with currents of a few nA, and its low-side devices are a third as
-       wide, so it still flips within 2 us. The default setting's margin fell to 67 to 159 mV. Lower needs a
+       wide, so it still flips within 2 us. The default setting's margin fell to 59.5 to 161.1 mV (CI run at commit 714f8dc). Lower needs a
        canary that fails where its devices carry less current, and its flip then outlasts the 2 us that the
        exposure allows; three attempts are in the design notes (Canary tracking). Listed in signoff/pending.
      - drv (margin_default_mv for the canary_tracking row, margin_mv), canary_flip (flip_us), hold (trial rows),

@@ -67,44 +67,52 @@ latches the trip for the controller, which checks it once the clock runs again.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, since no block is drawn yet. The rows that ask for
-the extracted array run on the schematic array, and the layout stays open. The figures come from one run of
-`bash .ci/run` on a clean clone of commit 509cb47 with an empty HOME on 8 cores (sign-off seven runs at a
-time), which took 3,250 s and ended SIGNOFF OPEN: the four rows that are still open (the model and the
-controller's flow) are on the open-items list, and every other row was met.
+The figures come from one run of `bash .ci/run` on a clean clone of commit 714f8dc with an empty HOME on 8
+cores (sign-off seven runs at a time), which took 6,539 s and ended SIGNOFF OPEN: the rows that are still open
+(the model, the controller's flow and the project's canary_tracking aim) are on the open-items list, and every
+other row was met. The From column says what each figure was simulated on. The full array is drawn and
+extracted (signoff/array.toml, SIGNOFF PASS in the same CI run), so rw, retention, macro and sleep run on its
+extracted netlist; drv and regulator_dc hold the array at DC on its schematic; search and wake run on the
+reduced schematic array with estimated wire loads. Every periphery and loop block is schematic.
 
-| Row | Limit | Figure | Worst at | Status | Run |
+| Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
-| rw_checkerboard | at least 128 bits | 128 | every corner | met | CI |
-| search_runs (loop-set voltage) | 320 to 920 mV | 480.5 to 761.3 mV | fs_hot, ss_cold | met | CI |
-| retention_256 | at least 256 bits | 256 in all 10 runs, held at 477.6 to 777.8 mV | every corner and sample | met | CI (2 samples, every corner) |
-| canary_margin | at least 40 mV | 99.4 mV | fs_hot, sample 4 | met | CI (drv, 5 samples, every corner) |
-| model_agreement | at most 20 mV | none | | open: no model yet | |
-| regulator_accuracy | at most 15 mV | 5.51 mV | tt, sample 4 | met | CI (regulator_dc, 5 samples, every corner) |
-| regulator_phase_margin | at least 45 deg | 66.7 deg | ff_hot | met | CI |
-| regulator_gain_margin | at least 10 dB | 12.2 dB | ss_cold | met | CI |
-| wakeup | at most 2 us | 0.582 us | sf_hot | met | CI |
-| sleep_current | at most 3 uA | 1.65 uA | tt | met | CI |
-| sleep_current_hot (stretch) | at most 6 uA | 2.55 uA | ff_hot | met | CI |
-| macro_function | at least 256 bits | 256 | tt | met | CI |
-| logic_bench, logic_reset | 0 | 0, 0 | | met | CI |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | open: no flow script yet | |
-| canary_flip_time | at most 2 us | 1.62 us | ss_cold | met | CI |
-| hold_undershoot | at most 10 mV | 7.18 mV | ss_cold | met | CI |
-| hold_settle_error | at most 15 mV | 2.01 mV | ss_cold | met | CI |
-| hold_inflow | at most 0.1 uA | 0.00006 uA | ff_hot | met | CI |
-| trial_undershoot | at most 10 mV | 1.59 mV | ff_hot | met | CI |
-| trial_overshoot | at most 5 mV | 3.80 mV | ss_cold | met | CI |
-| hold_timer_length | 7.5 to 12 us | 7.65 to 11.64 us | ff_hot, ss_cold | met | CI |
-| hold_timer_idle | at most 1 nA | 0.33 nA | ff_hot | met | CI |
-| hold_timer_clk_req | 0 errors | 0 | | met | CI |
-| column_inflow | at most 0.1 uA | 0 uA | ff_hot | met | CI |
-| column_sleep_leakage | at most 20 nA | 1.52 nA | ff_hot | met | CI |
+| rw_checkerboard | at least 128 bits | 128 | every corner | extracted array | met |
+| search_runs (loop-set voltage) | 320 to 920 mV | 380.6 to 581.5 mV | ff_hot, ss_cold | reduced schematic array | met |
+| retention_256 | at least 256 bits | 256 in all 10 runs, held at 378.5 to 602.6 mV | every corner and sample | extracted array | met |
+| canary_margin | at least 40 mV | 49.2 mV | sf_hot, sample 1 | schematic array (drv, 5 samples) | met |
+| model_agreement | at most 20 mV | none | | | open: no model yet |
+| regulator_accuracy | at most 15 mV | 5.58 mV | tt, sample 4 | schematic (regulator_dc, 5 samples) | met |
+| regulator_phase_margin | at least 45 deg | 66.7 deg | ff_hot | schematic | met |
+| regulator_gain_margin | at least 10 dB | 22.9 dB | ff_hot | schematic | met |
+| wakeup | at most 2 us | 0.582 us | ss_cold | reduced schematic array | met |
+| sleep_current | at most 3 uA | 1.65 uA | tt | extracted array | met |
+| sleep_current_hot (stretch) | at most 6 uA | 2.57 uA | ff_hot | extracted array | met |
+| macro_function | at least 256 bits | 256 | tt | extracted array | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | RTL | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | open: no flow script yet |
+| canary_tracking | at most 100 mV | 59.5 to 161.1 mV | ff_hot, sample 2 | schematic array (drv, 5 samples) | open: unmet after three attempts |
+| canary_flip_time | at most 2 us | 1.73 us | ss_cold | schematic | met |
+| hold_undershoot | at most 10 mV | 0 mV | every corner | schematic | met |
+| hold_settle_error | at most 15 mV | 1.99 mV | ss_cold | schematic | met |
+| hold_inflow | at most 0.1 uA | 0.00006 uA | ff_hot | schematic | met |
+| trial_undershoot | at most 10 mV | 0 mV | every corner | schematic | met |
+| trial_overshoot | at most 5 mV | 3.61 mV | ss_cold | schematic | met |
+| hold_timer_length | 7.5 to 12 us | 7.65 to 11.64 us | ff_hot, ss_cold | schematic | met |
+| hold_timer_idle | at most 1 nA | 0.32 nA | ff_hot | schematic | met |
+| hold_timer_clk_req | 0 errors | 0 | | schematic | met |
+| column_inflow | at most 0.1 uA | 0 uA | ff_hot | schematic | met |
+| column_sleep_leakage | at most 20 nA | 1.53 nA | ff_hot | schematic | met |
+| array_hold_bits (signoff/array.toml) | at least 256 bits | 256 | every corner | extracted array | met |
 
-The last eleven rows are the project's own. The canary margin row sweeps each mismatch sample at 0 C and at
-70 C and takes the worst of the four SKEW settings, because the code can be calibrated at one end of the
-temperature range and used at the other. The sleep current leaves out the controller's leakage, since the
-controller is RTL in co-simulation.
+The last thirteen rows, from canary_tracking on, are the project's own. The canary rows sweep each mismatch sample at 0 C and at 70 C and
+pair the lower canary with the higher cell, because the code can be calibrated at one end of the temperature
+range and used at the other; canary_margin takes the worst of the four SKEW settings and canary_tracking the
+default one. canary_tracking stays open with its best figure: a canary that fails closer to the array flips
+too slowly for canary_flip_time (Design notes, Canary tracking). The sleep current leaves out the
+controller's leakage, since the controller is RTL in co-simulation. The two planted faults (the canary's
+low-node source on the wrong node, and a bitcell drawn without its n-tap) were caught in the same CI run, by
+canary_flip_time and by DRC.
 
 ### Whole-loop testbenches
 
@@ -115,26 +123,25 @@ supply and reference at 0 V at the operating point and ramps them up, since the 
 failed gmin and source stepping with the supplies up (Design notes, Clock request and testbenches). The
 testbenches with timed holds cap the time step at 20 ns. A run whose VREF leaves 1.15 to 1.25 V after the
 ramp counts as unfinished. Each whole-loop run prints its clocked cycles and time points, and CI prints them
-with the run time of every run. The figures below are from the CI run at commit 509cb47, seven runs sharing
+with the run time of every run. The figures below are from the CI run at commit 714f8dc, seven runs sharing
 the machine.
 
 | Testbench | Clocked cycles | Time points | Seconds, one thread |
 |---|---|---|---|
-| search, 5 corners | 246 | 10,554 to 11,669 | 376 to 417 |
-| retention's search, 10 runs | 246 | 10,547 to 11,757 | 357 to 419 |
-| retention's full-array part, 10 runs | 96 | 5,135 to 5,417 | 374 to 439 |
-| macro at tt | 324 | 15,240 | 986 |
-| wake, 5 corners | 81 | 4,119 to 4,293 | 168 to 188 |
-| sleep at tt and ff_hot | 18 | 1,288 to 1,404 | 91 to 97 |
-| rw, 5 corners (10 ns cap) | 34 | 1,977 to 2,028 | 183 to 199 |
+| search, 5 corners | 246 | 10,530 to 11,481 | 489 to 530 |
+| retention's search, 10 runs | 246 | 10,326 to 11,830 | 475 to 562 |
+| retention's full-array part, 10 runs (extracted array) | 96 | 5,128 to 5,366 | 705 to 829 |
+| macro at tt (extracted array) | 324 | 15,099 | 1,675 |
+| wake, 5 corners | 81 | 4,112 to 4,250 | 202 to 222 |
+| sleep at tt and ff_hot (extracted array) | 18 | 1,288 to 1,398 | 150 to 152 |
+| rw, 5 corners (extracted array, 10 ns cap) | 34 | 1,951 to 2,004 | 279 to 315 |
 
-One search at tt took 410 s (6.8 CPU minutes) in that run, within the 15 that the plan allows, and CI took
-3,250 s (54 minutes) on 8 cores, within the 60 that it aims at. A second clean-clone run, at commit b7a72f4
-(the VREF guard in one file, no other change to the circuit or the testbenches' figures), repeated every
-figure exactly but took 3,591 s: the same runs with the same time points were about 15 % slower on the
-machine that day (search at tt 482 s, macro 1,055 s), so the 60-minute aim holds with little to spare. Sign-off starts its runs in the order of the
-specification's rows, so the macro run (986 s) starts last, once every other run has started, and is the
-last to end.
+CI took 6,539 s (109 minutes) on 8 cores, against 3,250 to 3,591 s before the array was drawn. That is within
+the 120 minutes at which a landing fails but far over the 60 minutes that CI aims at. The extracted array
+doubled the full-array runs (retention's full-array part about 780 s against about 400 s, macro 1,675 s
+against about 1,000 s), drv's 2 mV steps made each of its 25 runs about five times longer (289 to 398 s), and for the last 38 minutes
+the crossing runs (`make crossings`, niced) shared the machine. The macro run starts last, once every other
+run has started, and is the last to end.
 
 ## Layout
 
@@ -153,8 +160,8 @@ testbenches keep the reduced schematic array, which carries estimated loads for 
 
 ![Drawn array](doc/array_layout.png)
 
-The picture is made by `make array-picture` (layout/plot.py) from the GDS of the commit that it was committed
-with.
+The picture was made by `make array-picture` (layout/plot.py) from the GDS that layout/array.py builds at
+commit 6f5c373.
 
 ## Build and check
 

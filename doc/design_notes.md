@@ -180,6 +180,26 @@ canary of 0 and 70 C against the higher cell, since calibration and sleep can be
   Attempt 3 buys speed with current and loses the margin again. The design keeps the constant-current skew
   of attempt 1 with the faster low side, which is the lowest margin found with every flip within 2 us.
 
+## Array layout
+
+- **A poly contact too close to p-diffusion.** Magic's rules keep a poly contact 0.235 um from p-diffusion,
+  which the first bitcell pitch of 5.04 um broke. The pitch is now 5.13 um, with no change to the bitcell's
+  devices.
+- **The dummy columns could not take a grounded word line**, since the word-line poly runs through them. Their
+  word line is the row's, with the bit line on VDDAR and the complement on VSS, so a write leaves no DC fight.
+  The dummy rows have their word lines on VSS. The dummies beside the canary row are canary cells, so the
+  dummy count does not change with the canary's height.
+- **The extracted array lost 14 to 19 cells at tt and 128 at ff_hot when VDDAR returned in 0.2 us**, in the
+  array's own hold testbench with 50 ns steps and no breakpoint inside the return. Every cell held with a
+  2 ns step, so the loss was the integration, not the cells. The testbench puts a point every 10 ns in the
+  return. The whole-loop testbenches cap the step at 20 ns (10 ns in rw), and retention read 256 of 256 on
+  the extracted array at tt, samples 1 and 2 (`signoff sim`, 722 s for the full-array part of sample 1).
+- **The static testbenches slowed down on the extracted netlist.** drv took about 11.5 minutes a run on the
+  extracted array against about 4 minutes on the schematic, with the machine similarly loaded, because every
+  wire piece is a node of its own. drv and regulator_dc hold the array at DC, where wiring capacitance plays no
+  part, so they take the schematic array under the name array_schematic, which make builds from
+  cells/array.spice.
+
 ## Simulation cost
 
 A whole-loop run is budgeted by its clocked cycles, since each clock edge costs ngspice time points whether or
@@ -222,6 +242,10 @@ machine while other runs shared it.
 | retention's search, 10 runs, CI at commit 509cb47 | 246 | 10,547 to 11,757 | | | 357 to 419 |
 | retention's full-array part, 10 runs, CI at commit 509cb47 | 96 | 5,135 to 5,417 | | | 374 to 439 |
 | macro at tt, CI at commit 509cb47 | 324 | 15,240 | | | 986 |
+| search, 5 corners, CI at commit 714f8dc | 246 | 10,530 to 11,481 | | | 489 to 530 |
+| retention's full-array part, extracted array, 10 runs, CI at commit 714f8dc | 96 | 5,128 to 5,366 | | | 705 to 829 |
+| macro at tt, extracted array, CI at commit 714f8dc | 324 | 15,099 | | | 1,675 |
+| rw, extracted array, 5 corners, CI at commit 714f8dc (10 ns cap) | 34 | 1,951 to 2,004 | | | 279 to 315 |
 
 - The first-cut rows are the review's measurement of the search testbench cut to 6 us and its extrapolation.
 - In the search with timed holds about half of the points fall in the eight timed holds and half in the
@@ -249,6 +273,11 @@ machine while other runs shared it.
   (`signoff sim`, six runs sharing the machine), with no band miss and a shortest exposure of 7.27 us against
   6.80 us. The search, retention, macro, wake and sleep testbenches now cap the step at 20 ns. rw stays at
   10 ns, since its clock never stops.
+- The CI run at commit 714f8dc took 6,539 s, within the 120 minutes at which a landing fails but far over
+  the 60-minute aim. The drawn array's extracted netlist nearly doubled every full-array run for about the
+  same time points (more nodes a point), drv's 2 mV steps took each of its 25 runs from about 60 s to 289 to
+  398 s, and the crossing runs shared the machine for the last 38 minutes. Bringing CI back within the aim
+  is open: the full-array parts are the place to look, since their time points barely moved.
 - The whole-loop testbenches print clocked_cycles and time_points, and CI prints a table of both with the run
   time of every whole-loop run.
 
