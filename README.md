@@ -114,6 +114,10 @@ controller's leakage, since the controller is RTL in co-simulation. The two plan
 low-node source on the wrong node, and a bitcell drawn without its n-tap) were caught in the same CI run, by
 canary_flip_time and by DRC.
 
+The crossings that the locked corners leave out (ff at 70 C and 1.62 V, fs at 0 C and 1.62 V, ss with low
+and ff with high resistors and capacitors) were run once with `make crossings` at commit 714f8dc, outside CI.
+Every row was met at every crossing but canary_tracking, which reads 108 to 159.6 mV there (doc/crossings.md).
+
 ### Whole-loop testbenches
 
 The search, retention, wake, sleep and macro testbenches simulate the whole circuit with the controller in
