@@ -73,13 +73,27 @@ xrep_onp rep_on rep_on_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 xrep_onn rep_on rep_on_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS
-* About 6 Mohm from VREF sets 100 nA into the NBIAS diode. The canary skew leakers mirror NBIAS. The
+* About 6.1 Mohm from VREF sets 100 nA into the NBIAS diode. The canary skew leakers mirror NBIAS. The
 * bias, the PMOS bias and the amplifier run at all times, since from cold they need several
 * microseconds to settle, longer than a discharge. SKEW_EN is not needed inside.
-xrbias1 VREF rb1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=207
-xrbias2 rb1 rb2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=207
-xrbias3 rb2 rb3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=207
-xrbias4 rb3 NBIAS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=207
+* The string is res_high_po, which the kit models as a linear resistor. The res_xhigh_po string that stood
+* here overflowed its body equation in gmin stepping under mismatch at sf (design notes).
+xrbias1 VREF rb0_1 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6 $ 16 units of 382 kohm
+xrbias2 rb0_1 rb0_2 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias3 rb0_2 rb0_3 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias4 rb0_3 rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias5 rb1 rb1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias6 rb1_1 rb1_2 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias7 rb1_2 rb1_3 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias8 rb1_3 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias9 rb2 rb2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias10 rb2_1 rb2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias11 rb2_2 rb2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias12 rb2_3 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias13 rb3 rb3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias14 rb3_1 rb3_2 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias15 rb3_2 rb3_3 VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
+xrbias16 rb3_3 NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=382.6
 xbiasdiode NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the NBIAS unit, 100 nA
 
 xpsink pbias NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit into the PMOS diode
@@ -99,7 +113,8 @@ xamp VDD VSS VDAC fb pbias gate error_amp
 * gate, around the header's own inversion, so the Miller loop is negative. A Cc from VDDAR to an
 * earlier, non-inverting node would be regenerative.
 xheader VDDAR gate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units keep 1.5 uA in weak inversion
-xrz gate rz VSS sky130_fd_pr__res_xhigh_po w=0.35 l=81 $ about 600 kohm, 2.5/gm of the header at the bleeder current puts a zero near crossover
+xrz1 gate rz_mid VSS sky130_fd_pr__res_high_po w=0.35 l=299.2 $ about 600 kohm in two, 2.5/gm of the header at the bleeder current puts a zero near crossover
+xrz2 rz_mid rz VSS sky130_fd_pr__res_high_po w=0.35 l=299.2
 xcc rz VDDAR sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ about 2 pF
 
 * HEADER PRESET
