@@ -39,14 +39,14 @@ module niakeep_ctrl #(
   // WAITS IN CLK CYCLES
   // The discharge, settling and canary exposure are timed by the always-on hold timer, with CLK stopped.
   localparam logic [7:0] BIAS_WAIT  = 8'd5;   // regulator bias start-up before PSW opens
-  localparam logic [7:0] VDDP_WAIT  = 8'd20;
+  localparam logic [7:0] VDDP_WAIT  = 8'd2;    // VDDP is up within 1 ns of PGH_EN at every corner
   localparam logic [7:0] VDDAR_WAIT = 8'd5;
 
   localparam logic [4:0]  SAFE_CODE = 5'd31;
   localparam logic [15:0] WEAK_WORD = 16'hFFFF;
 
   typedef enum logic [3:0] {
-    IDLE, LEAVE, SKEW_SETTLE, WRITE, BIAS, TIMED, ASLEEP, VDDP_UP, VDDAR_UP, RELEASE, READ
+    IDLE, LEAVE, SKEW_SETTLE, WRITE, BIAS, TIMED, ASLEEP, WAKE, VDDP_UP, VDDAR_UP, RELEASE, READ
   } state_t;
 
   state_t      state;
@@ -76,20 +76,22 @@ module niakeep_ctrl #(
   assign next_trial = 5'(({1'b0, next_low} + {1'b0, next_high}) >> 1);
 
   // SEQUENCER
+  // Reset holds the macro in sleep at RESET_CODE, because a reset inside a hold must never leave the array
+  // unsupplied. With the discharge off the regulator can only raise VDDAR. The restore runs after the release.
   always_ff @(posedge CLK or negedge reset_sync) begin
     if (!reset_sync) begin
-      state       <= IDLE;
+      state       <= WAKE;
       count       <= '0;
       ACC         <= 1'b0;
       WR          <= 1'b0;
       CANSEL      <= 1'b0;
       RA          <= '0;
       WD          <= '0;
-      HOLD        <= 1'b0;
-      ISO         <= 1'b0;
-      PGH_EN      <= 1'b1;
-      PSW_EN      <= 1'b1;
-      REG_EN      <= 1'b0;
+      HOLD        <= 1'b1;
+      ISO         <= 1'b1;
+      PGH_EN      <= 1'b0;
+      PSW_EN      <= 1'b0;
+      REG_EN      <= 1'b1;
       DIS_EN      <= 1'b0;
       TIMER_RUN   <= 1'b0;
       SKEW_EN     <= 1'b0;
@@ -234,6 +236,12 @@ module niakeep_ctrl #(
           end
 
         // RESTORE
+        WAKE: begin
+          PGH_EN <= 1'b1;
+          count  <= '0;
+          state  <= VDDP_UP;
+        end
+
         VDDP_UP:
           if (count == VDDP_WAIT - 8'd1) begin
             PSW_EN <= 1'b1;

@@ -59,16 +59,29 @@ module niakeep_ctrl_tb;
   logic [15:0] words [16];
   logic [4:0]  hold_code;
 
-  // The regulator latches its trip until DIS_EN falls.
-  always @(posedge dis_en) begin
+  // The regulator latches its trip until DIS_EN falls. A hold cut short by reset must not let its trip or its
+  // timer end reach the next hold, so each start is numbered.
+  int discharge_starts = 0, timer_starts = 0;
+
+  task automatic trip_after(input int start);
     #(cmp_ns);
-    if (dis_en && !cmp_dead) cmp = 1'b1;
+    if (dis_en && !cmp_dead && start == discharge_starts) cmp = 1'b1;
+  endtask
+
+  task automatic timer_after(input int start);
+    #(timer_ns);
+    if (timer_run && start == timer_starts) timer_done = 1'b1;
+  endtask
+
+  always @(posedge dis_en) begin
+    discharge_starts++;
+    fork trip_after(discharge_starts); join_none
   end
   always @(negedge dis_en) cmp = 1'b0;
 
   always @(posedge timer_run) begin
-    #(timer_ns);
-    if (timer_run) timer_done = 1'b1;
+    timer_starts++;
+    fork timer_after(timer_starts); join_none
   end
   always @(negedge timer_run) timer_done = 1'b0;
 
@@ -185,20 +198,87 @@ module niakeep_ctrl_tb;
   always @(negedge hold)    mark_release = cycle;
   always @(posedge ready)   mark_ready = cycle;
 
+  // RESTORE ORDER
+  // Checked after every CLK rising edge and after reset, against the counts of edges that PGH_EN and PSW_EN
+  // have been on and HOLD and ISO have been off.
+  int  pgh_on = 0, psw_on = 0, released = 0;
+  bit  watching = 1'b0;
+  logic psw_before = 1'b0, hold_before = 1'b1, iso_before = 1'b1, ready_before = 1'b0;
+
+  task automatic check_order(input bit clocked);
+    if (pgh_en !== 1'b1) pgh_on = 0;
+    if (psw_en !== 1'b1) psw_on = 0;
+    if (hold !== 1'b0 || iso !== 1'b0) released = 0;
+    check(psw_en || reg_en, "array neither switched nor regulated");
+    check(pgh_en || hold && iso, "periphery off without HOLD and ISO");
+    if (psw_en === 1'b1 && psw_before !== 1'b1)
+      check(pgh_en && pgh_on >= dut.VDDP_WAIT, $sformatf("PSW_EN on %0d cycles after PGH_EN", pgh_on));
+    if (hold === 1'b0 && hold_before !== 1'b0 || iso === 1'b0 && iso_before !== 1'b0)
+      check(psw_en && psw_on >= dut.VDDAR_WAIT, $sformatf("HOLD or ISO off %0d cycles after PSW_EN", psw_on));
+    if (ready === 1'b1 && ready_before !== 1'b1)
+      check(pgh_en && psw_en && !reg_en && released >= 1, "READY before the restore has ended");
+    {psw_before, hold_before, iso_before, ready_before} = {psw_en, hold, iso, ready};
+    if (clocked) begin
+      if (pgh_en === 1'b1) pgh_on++;
+      if (psw_en === 1'b1) psw_on++;
+      if (hold === 1'b0 && iso === 1'b0) released++;
+    end
+  endtask
+
+  always @(posedge clk) if (watching) #1 check_order(1'b1);
+  always @(negedge rst_n) if (watching) #1 check_order(1'b0);
+
+  // RESET
+  // The reset synchroniser has two stages, and PGH_EN turns on at the edge after it releases.
+  localparam int SYNC_STAGES = 2;
+
+  function automatic bit reset_state();
+    return hold && iso && !pgh_en && !psw_en && reg_en && !dis_en && !timer_run && !skew_en && !acc && !wr &&
+           !cansel && !ready && !sleep_ack && !cal_done && !cal_fail && dc == 5'd31 && code == 5'd31;
+  endfunction
+
+  task automatic hold_reset(input int count, input string what);
+    repeat (count) begin
+      @(posedge clk);
+      #1 count_unknowns();
+      check(reset_state(), {what, ": sleep state under reset"});
+    end
+  endtask
+
+  task automatic release_reset(input string what);
+    int released_at, expected, reset_cycles;
+    expected = SYNC_STAGES + 1 + dut.VDDP_WAIT + dut.VDDAR_WAIT + 1;
+    @(negedge clk) rst_n = 1'b1;
+    released_at = cycle;
+    for (int count = 0; ready !== 1'b1 && count < expected + 10; count++) begin
+      @(posedge clk);
+      #1 count_unknowns();
+    end
+    check(ready === 1'b1, {what, ": READY never came"});
+    reset_cycles = mark_ready - released_at;
+    $display("%s: READY %0d clocked cycles after reset release", what, reset_cycles);
+    check(mark_pgh - released_at == SYNC_STAGES + 1,
+          $sformatf("%s: PGH_EN on %0d cycles after release", what, mark_pgh - released_at));
+    check(mark_psw - mark_pgh == dut.VDDP_WAIT, $sformatf("%s: VDDP wait %0d cycles", what, mark_psw - mark_pgh));
+    check(mark_release - mark_psw == dut.VDDAR_WAIT,
+          $sformatf("%s: VDDAR wait %0d cycles", what, mark_release - mark_psw));
+    check(mark_ready - mark_release == 1, {what, ": READY one cycle after release"});
+    check(reset_cycles == expected,
+          $sformatf("%s: %0d cycles to READY, expected %0d", what, reset_cycles, expected));
+    check(ready && pgh_en && psw_en && !reg_en && !hold && !iso && code == 5'd31 && dc == 5'd31 && !cal_done &&
+          !cal_fail && !sleep_ack, {what, ": active mode after reset"});
+  endtask
+
   // SEQUENCES
   initial begin
     cycles(2);
     #1 count_unknowns();
-    check(code == 5'd31 && pgh_en && psw_en && !ready && !hold && !iso && !reg_en && !dis_en && !skew_en &&
-          !cal_done && !cal_fail && !sleep_ack && !acc, "reset state");
+    check(reset_state(), "reset state");
+    watching = 1'b1;
+    hold_reset(2, "power-on reset");
 
     // RESET RELEASE
-    @(negedge clk) rst_n = 1'b1;
-    for (int i = 0; i < 4; i++) begin
-      @(posedge clk);
-      #1 count_unknowns();
-    end
-    check(ready, "READY within four cycles of reset release");
+    release_reset("power-on reset");
 
     // ACCESS
     write_word(4'd3, 16'hA5C3);
@@ -210,14 +290,14 @@ module niakeep_ctrl_tb;
     @(negedge clk) sleep = 1'b1;
     `WAIT_FOR(sleep_ack, 100, "SLEEP_ACK");
     check(hold_code == 5'd31 && !cal_fail, "sleep before calibration holds at code 31");
-    check(mark_dis - mark_reg == 5, $sformatf("regulator bias wait %0d cycles", mark_dis - mark_reg));
+    check(mark_dis - mark_reg == dut.BIAS_WAIT, $sformatf("regulator bias wait %0d cycles", mark_dis - mark_reg));
     check(mark_ack == mark_settled, "SLEEP_ACK with the end of the timed hold");
     check(timed_edges == 0, $sformatf("%0d CLK edges while the hold timer ran", timed_edges));
     check(!clk_req, "CLK_REQ low in sleep");
     #3000 sleep = 1'b0;
     `WAIT_FOR(ready, 100, "READY after wake");
-    check(mark_psw - mark_pgh == 20, $sformatf("VDDP wait %0d cycles", mark_psw - mark_pgh));
-    check(mark_release - mark_psw == 5, $sformatf("VDDAR wait %0d cycles", mark_release - mark_psw));
+    check(mark_psw - mark_pgh == dut.VDDP_WAIT, $sformatf("VDDP wait %0d cycles", mark_psw - mark_pgh));
+    check(mark_release - mark_psw == dut.VDDAR_WAIT, $sformatf("VDDAR wait %0d cycles", mark_release - mark_psw));
     check(mark_ready - mark_release == 1, "READY one cycle after release");
     read_word(4'd3, 16'hA5C3, "after sleep");
 
@@ -333,18 +413,49 @@ module niakeep_ctrl_tb;
     check(code == 5'd10 && !cal_fail, "calibration after wake");
     @(negedge clk) cal = 1'b0;
 
-    // RESET DURING A HOLD
-    @(negedge clk) sleep = 1'b1;
-    `WAIT_FOR(timer_run, 100, "TIMER_RUN");
-    #3 rst_n = 1'b0;
+    // RESET IN A TRIAL HOLD
+    // Reset comes in the second trial's timed part, while the chip has stopped CLK.
+    @(negedge clk) cal = 1'b1;
+    @(posedge dis_en);
+    @(posedge dis_en);
+    #3000 check(!clk_req && hold && !psw_en && !pgh_en, "second trial holds with CLK stopped");
+    rst_n = 1'b0;
     #1 count_unknowns();
-    check(code == 5'd31 && pgh_en && psw_en && !hold && !iso && !reg_en && !dis_en && !timer_run && !ready &&
-          !sleep_ack, "reset during a hold");
+    check(reset_state(), "reset in a trial hold");
+    cal = 1'b0;
+    hold_reset(3, "reset in a trial hold");
+    release_reset("reset in a trial hold");
+    calibrate(10, 1'b0, " 15 7 11 9 8 10", "calibration after a reset");
+
+    // RESET IN SLEEP
+    write_word(4'd5, 16'h5AA5);
+    @(negedge clk) sleep = 1'b1;
+    `WAIT_FOR(sleep_ack, 100, "SLEEP_ACK");
+    clock_on = 1'b0;
+    #2000 rst_n = 1'b0;
+    #1 count_unknowns();
+    check(reset_state(), "reset in sleep");
     sleep = 1'b0;
-    cycles(2);
-    @(negedge clk) rst_n = 1'b1;
-    cycles(4);
-    check(ready, "READY after the second reset");
+    #15 clock_on = 1'b1;
+    hold_reset(3, "reset in sleep");
+    release_reset("reset in sleep");
+    read_word(4'd5, 16'h5AA5, "after a reset in sleep");
+    read_word(4'd7, 16'h3C3C, "after a reset in sleep");
+
+    // SLEEP HELD THROUGH A RESET
+    // The macro restores and then enters sleep again, at the reset code.
+    @(negedge clk) sleep = 1'b1;
+    `WAIT_FOR(sleep_ack, 100, "SLEEP_ACK");
+    #1000 rst_n = 1'b0;
+    #1 count_unknowns();
+    check(reset_state(), "reset with SLEEP held");
+    hold_reset(3, "reset with SLEEP held");
+    release_reset("reset with SLEEP held");
+    `WAIT_FOR(sleep_ack, 100, "SLEEP_ACK after reset");
+    check(hold_code == 5'd31 && !cal_fail, "sleep after reset holds at code 31");
+    #1000 sleep = 1'b0;
+    `WAIT_FOR(ready, 100, "READY");
+    read_word(4'd5, 16'h5AA5, "after sleep held through a reset");
 
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);

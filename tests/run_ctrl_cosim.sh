@@ -24,6 +24,7 @@ ln -sf "$root/build/rtl/niakeep_ctrl.vvp" niakeep_ctrl.vvp
 sed 's|\$ROOT/build/rtl/niakeep_ctrl.vvp|./niakeep_ctrl.vvp|' "$root/cells/controller.spice" > controller.spice
 
 # DECK
+# The restore is checked against the controller's own waits, passed to the control block as vectors.
 {
   echo "Controller co-simulation at the typical corner"
   echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0"
@@ -37,6 +38,14 @@ sed 's|\$ROOT/build/rtl/niakeep_ctrl.vvp|./niakeep_ctrl.vvp|' "$root/cells/contr
   done
   echo ".temp 27"
   echo ".param vdd=1.8 vref=1.2"
+  for name in VDDP_WAIT VDDAR_WAIT; do
+    value=$(sed -n "s/^ *localparam logic \[7:0\] $name *= *8'd\([0-9]*\);.*/\1/p" "$root/rtl/niakeep_ctrl.sv")
+    if [[ -z $value ]]; then
+      echo "ctrl_cosim: no $name in the controller" >&2
+      exit 1
+    fi
+    echo ".csparam ${name,,}=$value"
+  done
   echo ".include $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
   sed -e 1d -e 's|^\.include \.\./\.\./cells/controller.spice|.include controller.spice|' \
     "$root/tests/cases/ctrl_cosim.sp"

@@ -6,19 +6,23 @@ Controller co-simulation with bench stimuli
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
-* CLOCK, RESET AND CALIBRATION REQUEST
-* The inputs change on the falling edge, half a cycle away from the edge that samples them.
+* CLOCK, RESET, CALIBRATION AND SLEEP REQUESTS
+* The inputs change on the falling edge, half a cycle away from the edge that samples them. Reset is asserted
+* again in the first trial hold of the third calibration and in sleep.
 Vclk clk_src 0 PULSE(0 {vdd} 10n 200p 200p 9.8n 20n)
 Rclk clk_src CLK 500
-Vrst rst_src 0 PWL(0 0 80n 0 80.2n {vdd})
+Vrst rst_src 0 PWL(0 0 80n 0 80.2n {vdd} 55.5u {vdd} 55.5002u 0 55.82u 0 55.8202u {vdd} 60.5u {vdd} 60.5002u 0
++ 60.82u 0 60.8202u {vdd})
 Rrst rst_src RST_N 500
-Vcal cal_src 0 PWL(0 0 300n 0 300.2n {vdd} 2u {vdd} 2.0002u 0 45u 0 45.0002u {vdd})
+Vcal cal_src 0 PWL(0 0 300n 0 300.2n {vdd} 2u {vdd} 2.0002u 0 45u 0 45.0002u {vdd} 50u {vdd} 50.0002u 0 52u 0
++ 52.0002u {vdd} 53u {vdd} 53.0002u 0)
 Rcal cal_src CAL 500
+Vsleep sleep_src 0 PWL(0 0 57u 0 57.0002u {vdd} 60.6u {vdd} 60.6002u 0)
+Rsleep sleep_src SLEEP 500
 
 * IDLE PINS
 Rcs CS VSS 500
 Rwe WE VSS 500
-Rsleep SLEEP VSS 500
 Raddr0 ADDR0 VSS 500
 Raddr1 ADDR1 VSS 500
 Raddr2 ADDR2 VSS 500
@@ -42,11 +46,11 @@ Rdin15 DIN15 VSS 500
 
 * COMPARATOR AND HOLD TIMER STAND-INS
 * CMP rises about 0.25 us after DIS_EN and stays high while DIS_EN is high, as the regulator's trip latch
-* does. It stays low from 44 us on, so the second calibration sees no trip. TIMER_DONE rises about 2.3 us
+* does. It stays low from 44 to 51 us, so the second calibration sees no trip. TIMER_DONE rises about 2.3 us
 * after TIMER_RUN and falls within a few ns of it, as the hold timer's reset does.
 Rdelay DIS_EN dis_delayed 100k
 Cdelay dis_delayed VSS 1p
-Venable cmp_enable 0 PWL(0 1 44u 1 44.1u 0)
+Venable cmp_enable 0 PWL(0 1 44u 1 44.1u 0 51u 0 51.1u 1)
 Bcmp cmp_src 0 V = v(cmp_enable) * (v(dis_delayed) > 0.9 * {vdd} ? {vdd} : 0)
 Rcmp cmp_src CMP 500
 Rtimer TIMER_RUN run_delayed 1meg
@@ -88,8 +92,9 @@ Bcode code_value 0 V = (v(CODE0) > {vdd/2}) + 2 * (v(CODE1) > {vdd/2}) + 4 * (v(
 
 .control
 set num_threads=1
-save VDD code_value dc_value READY CAL_DONE CAL_FAIL DIS_EN TIMER_RUN TIMER_DONE PGH_EN PSW_EN SKEW_EN HOLD
-tran 10n 52u
+save VDD code_value dc_value READY CAL_DONE CAL_FAIL DIS_EN TIMER_RUN TIMER_DONE PGH_EN PSW_EN REG_EN SKEW_EN HOLD
++ ISO SLEEP_ACK RST_N
+tran 10n 62u
 
 let passed = 0
 let failed = 0
@@ -98,29 +103,89 @@ let vlow = 0.2 * v(VDD)[0]
 let vmid = 0.5 * v(VDD)[0]
 
 * RESET
-let reset_code = -1
-let reset_ready = -1
-let reset_pgh = -1
-meas tran reset_code find v(code_value) at=60n
-meas tran reset_ready find v(READY) at=200n
-meas tran reset_pgh find v(PGH_EN) at=60n
-echo "reset_code = $&reset_code"
-if reset_code > 30.5 & reset_code < 31.5
+* Under reset the macro sits in sleep at code 31. After the release, PGH_EN rises two and a half cycles
+* later (two synchroniser stages and one edge), and READY follows the restore.
+let period = 20n
+let under_reset = vector(3)
+let under_reset[0] = 60n
+let under_reset[1] = 55.7u
+let under_reset[2] = 60.7u
+let release = vector(3)
+let release[0] = 80.1n
+let release[1] = 55.8201u
+let release[2] = 60.8201u
+let restore_cycles = 2.5 + 1 + vddp_wait + vddar_wait
+
+* A vector named like a node hides that node, so these take other names.
+let dis_before = -1
+let skew_before = -1
+let ack_before = -1
+meas tran dis_before find v(DIS_EN) at=55.4u
+meas tran skew_before find v(SKEW_EN) at=55.4u
+meas tran ack_before find v(SLEEP_ACK) at=60.4u
+echo "reset_trial_hold_dis_en_before_v = $&dis_before"
+echo "reset_sleep_ack_before_v = $&ack_before"
+if dis_before > vhigh & skew_before > vhigh & ack_before > vhigh
   let passed = passed + 1
 else
   let failed = failed + 1
 end
-echo "reset_ready_v = $&reset_ready"
-if reset_ready > vhigh
-  let passed = passed + 1
-else
-  let failed = failed + 1
-end
-echo "reset_pgh_v = $&reset_pgh"
-if reset_pgh > vhigh
-  let passed = passed + 1
-else
-  let failed = failed + 1
+
+let index = 0
+foreach case power_on trial_hold sleep
+  let at = under_reset[index]
+  let after = release[index]
+  let state = 0
+  let code = -1
+  let dc = -1
+  meas tran code find v(code_value) at=$&at
+  meas tran dc find v(dc_value) at=$&at
+  let state = (abs(code - 31) lt 0.5) and (abs(dc - 31) lt 0.5)
+  foreach pin PGH_EN PSW_EN DIS_EN TIMER_RUN SKEW_EN READY SLEEP_ACK CAL_DONE CAL_FAIL
+    let level = -1
+    meas tran level find v($pin) at=$&at
+    let state = state and (level lt vlow) and (level gt -0.5)
+  end
+  foreach pin HOLD ISO REG_EN
+    let level = -1
+    meas tran level find v($pin) at=$&at
+    let state = state and (level gt vhigh)
+  end
+  echo "reset_{$case}_code = $&code"
+  echo "reset_{$case}_sleep_state = $&state"
+  if state > 0.5
+    let passed = passed + 1
+  else
+    let failed = failed + 1
+  end
+
+  let pgh_on = -1
+  let psw_on = -1
+  let hold_off = -1
+  let ready_on = -1
+  meas tran pgh_on when v(PGH_EN)=$&vmid rise=1 td=$&after
+  meas tran psw_on when v(PSW_EN)=$&vmid rise=1 td=$&after
+  meas tran hold_off when v(HOLD)=$&vmid fall=1 td=$&after
+  meas tran ready_on when v(READY)=$&vmid rise=1 td=$&after
+  let pgh_cycles = (pgh_on - after) / period
+  let vddp_cycles = (psw_on - pgh_on) / period
+  let vddar_cycles = (hold_off - psw_on) / period
+  let ready_cycles = (ready_on - after) / period
+  echo "reset_{$case}_pgh_cycles = $&pgh_cycles"
+  echo "reset_{$case}_vddp_cycles = $&vddp_cycles"
+  echo "reset_{$case}_vddar_cycles = $&vddar_cycles"
+  echo "reset_{$case}_ready_cycles = $&ready_cycles"
+  if pgh_on > after & abs(pgh_cycles - 2.5) < 0.25 & abs(vddp_cycles - vddp_wait) < 0.25
+    let passed = passed + 1
+  else
+    let failed = failed + 1
+  end
+  if psw_on > after & abs(vddar_cycles - vddar_wait) < 0.25 & abs(ready_cycles - restore_cycles) < 0.25
+    let passed = passed + 1
+  else
+    let failed = failed + 1
+  end
+  let index = index + 1
 end
 
 * SEARCH ORDER
@@ -217,6 +282,7 @@ else
   let failed = failed + 1
 end
 
+rusage all
 echo "$&passed passed, $&failed failed"
 .endc
 
