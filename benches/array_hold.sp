@@ -375,6 +375,7 @@ let hold_margin_mv = 1000 * worst
 echo "hold_level_mv = $&hold_level_mv"
 echo "hold_margin_mv = $&hold_margin_mv"
 echo "bits_held = $&held"
+rusage all
 .endc
 
 .end

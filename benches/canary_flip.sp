@@ -120,6 +120,7 @@ echo "flip_3u_us = $&flip_3u_us"
 echo "flip_5u_us = $&flip_5u_us"
 echo "flip_7u_us = $&flip_7u_us"
 echo "flip_us = $&flip_us"
+rusage all
 .endc
 
 .end

@@ -111,6 +111,7 @@ echo "hold_inject_ua = $&inject_ua"
 echo "hold_vdd_na = $&vdd_na"
 echo "hold_bl_mv = $&bl_mv"
 echo "hold_dout_mv = $&dout_mv"
+rusage all
 .endc
 
 .end

@@ -176,5 +176,6 @@ echo "run_na = $&run_na"
 echo "nbias_kick_mv = $&nbias_kick_mv"
 echo "clk_req_errors = $&clk_req_errors"
 echo "done_errors = $&done_errors"
+rusage all
 .endc
 .end
