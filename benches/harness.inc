@@ -14,7 +14,13 @@ Cvref VREF 0 1p
 
 
 * HANDSHAKE
-* The driver and the clock start at driver_start. Until then RST_N is low.
+* The driver and the clock start at driver_start. RST_N falls at 1 ns, as from a power-on reset, and stays low
+* until the driver releases it. The co-simulated controller takes its reset from that edge; held low from the
+* operating point on, it would wait for the first clock edge.
+Vpower_on power_on 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
+apower_on [power_on] [d_power_on] handshake
+arst_n [d_rst_n d_power_on] d_rst_pin reset_or
+.model reset_or d_or rise_delay=1p fall_delay=1p
 Vstart start 0 pwl(0 0 {driver_start} 0 {driver_start+0.2n} {vdd})
 ahandshake [start CLK_REQ READY CAL_DONE SLEEP_ACK] [d_start d_request d_ready d_cal_done d_sleep_ack] handshake
 .model handshake adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
@@ -49,7 +55,7 @@ adriver [d_ready d_cal_done d_sleep_ack d_slept] d_clock_b NULL [d_rst_n d_cs d_
 + d_din4 d_din3 d_din2 d_din1 d_din0 d_strobe d_expect15 d_expect14 d_expect13 d_expect12 d_expect11 d_expect10
 + d_expect9 d_expect8 d_expect7 d_expect6 d_expect5 d_expect4 d_expect3 d_expect2 d_expect1 d_expect0 d_finish
 + d_abort] driver
-apins [d_rst_n d_cs d_we d_cal d_sleep d_addr3 d_addr2 d_addr1 d_addr0 d_din15 d_din14 d_din13 d_din12 d_din11
+apins [d_rst_pin d_cs d_we d_cal d_sleep d_addr3 d_addr2 d_addr1 d_addr0 d_din15 d_din14 d_din13 d_din12 d_din11
 + d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0] [p_rst_n p_cs p_we p_cal
 + p_sleep p_addr3 p_addr2 p_addr1 p_addr0 p_din15 p_din14 p_din13 p_din12 p_din11 p_din10 p_din9 p_din8 p_din7
 + p_din6 p_din5 p_din4 p_din3 p_din2 p_din1 p_din0] pin_out
@@ -87,7 +93,7 @@ Rpin_din1 p_din1 DIN1 50
 Rpin_din0 p_din0 DIN0 50
 
 * STATIC PINS
-* SKEW = 1 (three leaker units), the default.
+* SKEW = 1 (five leaker units), the default.
 Rskew0 SKEW0 VDD 1k
 Rskew1 SKEW1 0 1k
 

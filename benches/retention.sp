@@ -10,35 +10,22 @@ Niakeep retention: full array written with a checkerboard, 5 us of sleep at the 
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(strobe) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15) v(vref)
+save v(sleep_ack) v(vdd) v(xdut.vdac) v(xdut.timer_done) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.xctrl.dc0_a) v(xdut.xctrl.dc1_a) v(xdut.xctrl.dc2_a) v(xdut.xctrl.dc3_a) v(xdut.xctrl.dc4_a) v(xdut.hold) v(xdut.pgh_en) v(clk) v(strobe) v(finish) v(abort) v(xdut.vddar) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15) v(vref)
 stop when v(finish) > 0.9
 run
 
-* READ CHECKS
-* DOUT is compared with the expected word just before the clock edge that ends each strobed cycle. A run that
-* never finished, or whose driver gave up, counts no bit.
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
+let reads = 16
 .endc
-.include vref_guard.inc
+.include guards.inc
+.include read_checks.inc
 .control
-let bits_correct = 0
+
+* SLEEP SUPPLY
+* VDDAR is averaged from 3 us to 4.5 us after SLEEP_ACK rises, when the regulator has settled.
 let vddar_mv = 0
 if finished
-  let check = 1
-  while check le 16
-    meas tran strobe_at when v(strobe)=0.9 rise=$&check
-    meas tran edge_at when v(clk)=0.9 rise=1 td=$&strobe_at
-    let sample_at = edge_at - 1.5n
-    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      meas tran level find v(dout$bit) at=$&sample_at
-      meas tran expected find v(expect$bit) at=$&sample_at
-      let bits_correct = bits_correct + ((level gt 0.8) eq (expected gt 0.8))
-    end
-    let check = check + 1
-  end
-
-  * SLEEP SUPPLY
   meas tran sleep_start when v(sleep_ack)=0.9 rise=1
   let window_start = sleep_start + 3u
   let window_end = sleep_start + 4.5u
@@ -57,7 +44,7 @@ let clock_high = v(clk) gt 0.9
 let points = length(clock_high)
 let last_point = points - 1
 let before_last = points - 2
-let clocked_cycles = mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point
+let clocked_cycles = floor(mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point + 0.5)
 echo clocked_cycles = $&clocked_cycles
 echo time_points = $&points
 rusage all

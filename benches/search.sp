@@ -8,7 +8,7 @@ Niakeep canary search on the reduced array, then sleep at the calibrated code
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(finish) v(abort) v(sleep_ack) v(cal_done) v(xdut.dis_en) v(xdut.timer_done) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.vddar) v(xdut.xarray.xcanary0.q) v(xdut.xarray.xcanary1.q) v(xdut.xarray.xcanary2.q) v(xdut.xarray.xcanary3.q) v(xdut.xarray.xcanary4.q) v(xdut.xarray.xcanary5.q) v(xdut.xarray.xcanary6.q) v(xdut.xarray.xcanary7.q) v(xdut.xarray.xcanary8.q) v(xdut.xarray.xcanary9.q) v(xdut.xarray.xcanary10.q) v(xdut.xarray.xcanary11.q) v(xdut.xarray.xcanary12.q) v(xdut.xarray.xcanary13.q) v(xdut.xarray.xcanary14.q) v(xdut.xarray.xcanary15.q) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail) v(vref)
+save v(vdd) v(xdut.vdac) v(xdut.timer_done) v(xdut.pgh_en) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.xctrl.dc0_a) v(xdut.xctrl.dc1_a) v(xdut.xctrl.dc2_a) v(xdut.xctrl.dc3_a) v(xdut.xctrl.dc4_a) v(clk) v(finish) v(abort) v(sleep_ack) v(cal_done) v(xdut.dis_en) v(xdut.vddar) v(xdut.xarray.xcanary0.q) v(xdut.xarray.xcanary1.q) v(xdut.xarray.xcanary2.q) v(xdut.xarray.xcanary3.q) v(xdut.xarray.xcanary4.q) v(xdut.xarray.xcanary5.q) v(xdut.xarray.xcanary6.q) v(xdut.xarray.xcanary7.q) v(xdut.xarray.xcanary8.q) v(xdut.xarray.xcanary9.q) v(xdut.xarray.xcanary10.q) v(xdut.xarray.xcanary11.q) v(xdut.xarray.xcanary12.q) v(xdut.xarray.xcanary13.q) v(xdut.xarray.xcanary14.q) v(xdut.xarray.xcanary15.q) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_fail) v(vref)
 stop when v(finish) > 0.9
 run
 
@@ -17,7 +17,7 @@ run
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
 .endc
-.include vref_guard.inc
+.include guards.inc
 .control
 let code = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(code2)[last] gt 0.8) + 8*(v(code3)[last] gt 0.8) + 16*(v(code4)[last] gt 0.8)
 let cal_fail = v(cal_fail)[last] gt 0.8
@@ -46,7 +46,7 @@ if finished
   let discharge_high = v(xdut.dis_en) gt 0.9
   let discharge_last = length(discharge_high) - 1
   let discharge_before = length(discharge_high) - 2
-  let holds = mean((discharge_high[1,discharge_last] - discharge_high[0,discharge_before]) gt 0.5) * discharge_last
+  let holds = floor(mean((discharge_high[1,discharge_last] - discharge_high[0,discharge_before]) gt 0.5) * discharge_last + 0.5)
   let trial = 1
   while trial le holds
     meas tran run_at when v(xdut.dis_en)=0.9 rise=$&trial
@@ -124,7 +124,7 @@ let clock_high = v(clk) gt 0.9
 let points = length(clock_high)
 let last_point = points - 1
 let before_last = points - 2
-let clocked_cycles = mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point
+let clocked_cycles = floor(mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point + 0.5)
 echo clocked_cycles = $&clocked_cycles
 echo time_points = $&points
 rusage all

@@ -8,7 +8,7 @@ Niakeep sleep current: full array held at the reset code, loop idle
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) i(vvdd) i(vvref) v(vref)
+save v(vdd) v(xdut.vdac) v(xdut.timer_done) v(xdut.pgh_en) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.xctrl.dc0_a) v(xdut.xctrl.dc1_a) v(xdut.xctrl.dc2_a) v(xdut.xctrl.dc3_a) v(xdut.xctrl.dc4_a) v(clk) v(finish) v(abort) v(sleep_ack) v(xdut.vddar) i(vvdd) i(vvref) v(vref)
 stop when v(finish) > 0.9
 run
 
@@ -19,7 +19,7 @@ run
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
 .endc
-.include vref_guard.inc
+.include guards.inc
 .control
 let current_ua = 1e6
 let vddar_mv = 0
@@ -41,7 +41,7 @@ let clock_high = v(clk) gt 0.9
 let points = length(clock_high)
 let last_point = points - 1
 let before_last = points - 2
-let clocked_cycles = mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point
+let clocked_cycles = floor(mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point + 0.5)
 echo clocked_cycles = $&clocked_cycles
 echo time_points = $&points
 rusage all

@@ -77,13 +77,40 @@ def link_cosim(lines, folder):
     return out
 
 
+KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)\s*$", re.IGNORECASE)
+
+
+def kit_cells(lines, library=KIT_CELLS):
+    """The kit cells that the deck's instance lines name, cut from the kit's cell library.
+
+    The whole library is several hundred thousand lines, and parsing it cost each run more than the cells do.
+    """
+    wanted = {match[1].lower() for line in lines if line[:1] in "xX" and (match := KIT_CELL.search(line))}
+    if not wanted:
+        return []
+    found, cell = {}, None
+    for line in Path(library).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in wanted:
+            cell = words[1].lower()
+            found[cell] = []
+        if cell:
+            found[cell].append(line)
+            if words[:1] and words[0].lower() == ".ends":
+                cell = None
+    missing = sorted(wanted - found.keys())
+    if missing:
+        raise SimulationError(f"no kit cell {', '.join(missing)} in {library}")
+    return [line for name in sorted(found) for line in found[name]]
+
+
 def run(deck, name, replace=None, folder=None):
     """Simulate one deck at the corner that sign-off set, and return its figures."""
     folder = Path(folder or os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     body = inline(deck, replace or {}, supplied=subcircuits(Path(netlist)))
     # The controller's output buffers are kit cells, which the netlist of a command bench does not carry.
-    text = [f"* {name}", f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
+    text = [f"* {name}", f".include {header}", f".include {netlist}", *kit_cells(body),
             *link_cosim(body[1:], folder)]
     deck_file = folder / f"{name}.sp"
     deck_file.write_text("\n".join(text) + "\n")

@@ -19,7 +19,7 @@ INPUTS = ["ready", "cal_done", "sleep_ack", "slept"]
 
 # Clocked cycles that each wait may take before the run is given up. A calibration takes about 220, and the
 # timed part of each hold stops the clock, so it costs a few cycles only.
-RESET_LIMIT = 20
+RESET_LIMIT = 60
 CALIBRATION_LIMIT = 400
 SLEEP_LIMIT = 100
 WAKE_LIMIT = 100
@@ -66,6 +66,22 @@ class Schedule:
         self.pins.update(cs=0, we=0)
         self.checks.append(len(self.states))
         self.add(self.outputs(strobe=1, expected=expected))
+
+    def reads(self, requests):
+        """Back-to-back reads, one a cycle: each state asks for a word and strobes the word asked for before it."""
+        previous = None
+        for word, expected in requests:
+            self.pins.update(cs=1, we=0, **self.word("addr", word, 4))
+            if previous is None:
+                self.add(self.outputs())
+            else:
+                self.checks.append(len(self.states))
+                self.add(self.outputs(strobe=1, expected=previous))
+            previous = expected
+        if previous is not None:
+            self.pins.update(cs=0, we=0)
+            self.checks.append(len(self.states))
+            self.add(self.outputs(strobe=1, expected=previous))
 
     def idle(self, cycles=1):
         self.step(cycles, cs=0, we=0)
@@ -118,8 +134,7 @@ def write_all(schedule):
 
 
 def read_all(schedule):
-    for word in range(16):
-        schedule.read(word, checkerboard(word))
+    schedule.reads((word, checkerboard(word)) for word in range(16))
 
 
 def calibrate(schedule):
@@ -142,8 +157,7 @@ def rw():
         for word in (0, 5, 10, 15):
             schedule.write(word, checkerboard(word, inverse))
         schedule.idle()
-        for word in (0, 5, 10, 15):
-            schedule.read(word, checkerboard(word, inverse))
+        schedule.reads((word, checkerboard(word, inverse)) for word in (0, 5, 10, 15))
     schedule.idle(2)
     schedule.finish()
     return schedule
@@ -159,11 +173,9 @@ def search():
     return schedule
 
 
-def retention(calibrated=False):
+def retention():
     schedule = Schedule()
     schedule.reset()
-    if calibrated:
-        calibrate(schedule)
     write_all(schedule)
     sleep_and_wake(schedule)
     read_all(schedule)
@@ -173,23 +185,26 @@ def retention(calibrated=False):
 
 
 def macro():
-    return retention(calibrated=True)
+    schedule = Schedule()
+    schedule.reset()
+    calibrate(schedule)
+    write_all(schedule)
+    sleep_and_wake(schedule)
+    read_all(schedule)
+    schedule.idle(2)
+    schedule.finish()
+    return schedule
 
 
 def wake():
-    # Word 0 is asked for in every cycle from the wake request on, so the first read that the controller takes
-    # shows the wake-up time. The testbench finds the first edge at which DOUT shows the word.
+    # Word 0 is read as soon as READY is back after the sleep request falls, so the strobed edge is the first at
+    # which the macro can give valid data.
     schedule = Schedule()
     schedule.reset()
     schedule.write(0, checkerboard(0))
     schedule.idle()
-    schedule.step(sleep_request=1)
-    schedule.wait("slept", SLEEP_LIMIT)
-    schedule.expected = checkerboard(0)
-    schedule.step(60, sleep_request=0, cs=1, we=0, **schedule.word("addr", 0, 4))
-    schedule.pins.update(cs=0)
-    schedule.checks.append(len(schedule.states))
-    schedule.add(schedule.outputs(strobe=1, expected=checkerboard(0)))
+    sleep_and_wake(schedule)
+    schedule.read(0, checkerboard(0))
     schedule.finish()
     return schedule
 

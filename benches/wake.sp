@@ -8,49 +8,45 @@ Niakeep wake-up: sleep at the reset code, wake, first read of word 0
 .control
 set num_threads=1
 set xtrtol=7
-save v(finish) v(abort) v(sleep) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15) v(vref)
+save v(strobe) v(vdd) v(xdut.vdac) v(xdut.timer_done) v(xdut.pgh_en) v(xdut.dc0) v(xdut.dc1) v(xdut.dc2) v(xdut.dc3) v(xdut.dc4) v(xdut.xctrl.dc0_a) v(xdut.xctrl.dc1_a) v(xdut.xctrl.dc2_a) v(xdut.xctrl.dc3_a) v(xdut.xctrl.dc4_a) v(finish) v(abort) v(sleep) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15) v(vref)
 stop when v(finish) > 0.9
 run
 
 * SLEEP EXIT TO FIRST VALID READ
-* Word 0 is valid at the first clock edge, after the sleep request falls, at which every DOUT bit matches it.
-* DOUT shows the output latch from the moment ISO falls, before any read, so an earlier edge can show a stale
-* word. A run that never finished, or no match within 60 edges, makes the figure fail by far.
+* The driver asks for word 0 at the first falling edge after READY rises, so the clock edge that ends that
+* read is the first at which valid data can come. A run that never finished, or whose word read wrong, makes
+* the figure fail by far.
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
 .endc
-.include vref_guard.inc
+.include guards.inc
 .control
 let wake_us = 1e6
-let edge = 0
+let wrong = 16
 if finished
   meas tran exit_at when v(sleep)=0.9 fall=1
-  let edge = 1
-  while edge le 60
-    meas tran edge_at when v(clk)=0.9 rise=$&edge td=$&exit_at
-    let sample_at = edge_at - 1.5n
-    let wrong = 0
-    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      meas tran level find v(dout$bit) at=$&sample_at
-      meas tran expected find v(expect$bit) at=$&sample_at
-      let wrong = wrong + ((level gt 0.8) ne (expected gt 0.8))
-    end
-    if wrong = 0
-      let wake_us = (edge_at - exit_at) * 1e6
-      break
-    end
-    let edge = edge + 1
+  meas tran strobe_at when v(strobe)=0.9 rise=1
+  meas tran edge_at when v(clk)=0.9 rise=1 td=$&strobe_at
+  let sample_at = edge_at - 1.5n
+  let wrong = 0
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran level find v(dout$bit) at=$&sample_at
+    meas tran expected find v(expect$bit) at=$&sample_at
+    let wrong = wrong + ((level gt 0.8) ne (expected gt 0.8))
+  end
+  if wrong = 0
+    let wake_us = (edge_at - exit_at) * 1e6
   end
 end
 echo wake_us = $&wake_us
-echo edges_to_valid = $&edge
+echo wrong_bits = $&wrong
 echo finished = $&finished
 * RUN COST
 let clock_high = v(clk) gt 0.9
 let points = length(clock_high)
 let last_point = points - 1
 let before_last = points - 2
-let clocked_cycles = mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point
+let clocked_cycles = floor(mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point + 0.5)
 echo clocked_cycles = $&clocked_cycles
 echo time_points = $&points
 rusage all

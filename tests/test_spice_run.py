@@ -61,5 +61,44 @@ class Inline(unittest.TestCase):
             self.assertIn("ctrl_code9.vvp", lines[1])
 
 
+class KitCells(unittest.TestCase):
+    LIBRARY = """* cells
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
+.ends
+"""
+
+    def cells(self, lines):
+        with tempfile.TemporaryDirectory() as folder:
+            library = Path(folder) / "cells.spice"
+            library.write_text(self.LIBRARY)
+            return spice_run.kit_cells(lines, library)
+
+    def test_only_named_cells_are_taken(self):
+        found = self.cells(["title", "Xout_a a 0 0 vdd vdd A sky130_fd_sc_hd__buf_2", "R1 a b 1k"])
+        self.assertEqual(found[0], ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X")
+        self.assertEqual(found[-1], ".ends")
+        self.assertEqual(len(found), 4)
+        self.assertNotIn("inv_1", " ".join(found))
+
+    def test_two_cells_each_once(self):
+        found = self.cells(["Xa a 0 0 v v b sky130_fd_sc_hd__inv_1", "Xb a 0 0 v v c sky130_fd_sc_hd__buf_2",
+                            "Xc c 0 0 v v d sky130_fd_sc_hd__inv_1"])
+        self.assertEqual(sum(line.startswith(".subckt") for line in found), 2)
+        self.assertEqual(found.count(".ends"), 2)
+
+    def test_no_kit_cell_takes_nothing(self):
+        self.assertEqual(self.cells(["title", "R1 a b 1k", "* sky130_fd_sc_hd__buf_2 in a comment"]), [])
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(spice_run.SimulationError):
+            self.cells(["Xa a 0 0 v v b sky130_fd_sc_hd__nand2_1"])
+
+
 if __name__ == "__main__":
     unittest.main()

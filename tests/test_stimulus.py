@@ -59,6 +59,24 @@ class Driver(unittest.TestCase):
         self.assertEqual((level(check, "cs"), level(check, "strobe")), (0, 1))
         self.assertEqual(word(check, "expect"), 0x1234)
 
+    def test_back_to_back_reads_strobe_the_word_before(self):
+        schedule = stimulus.Schedule()
+        schedule.step(2)
+        schedule.reads([(5, 0x5555), (10, 0xAAAA), (0, 0x0F0F)])
+        schedule.finish()
+        states = parse(schedule.lines())
+        self.assertEqual(schedule.checks, [3, 4, 5])
+        addresses = [sum(level(states[number][0], f"addr{bit}") << bit for bit in range(4)) for number in (2, 3, 4)]
+        self.assertEqual(addresses, [5, 10, 0])
+        self.assertEqual([level(states[number][0], "cs") for number in (2, 3, 4, 5)], [1, 1, 1, 0])
+        self.assertEqual([level(states[number][0], "strobe") for number in (2, 3, 4, 5)], [0, 1, 1, 1])
+        self.assertEqual([word(states[number][0], "expect") for number in (3, 4, 5)], [0x5555, 0xAAAA, 0x0F0F])
+
+    def test_no_reads_add_no_state(self):
+        schedule = stimulus.Schedule()
+        schedule.reads([])
+        self.assertEqual((schedule.states, schedule.checks), ([], []))
+
     def test_write_pins(self):
         schedule = stimulus.Schedule()
         schedule.write(9, 0x8001)
@@ -107,11 +125,20 @@ class Driver(unittest.TestCase):
             self.assertEqual((level(last[0], "finish"), level(last[0], "abort")), (1, 0), name)
 
     def test_sleep_modes_release_sleep_only_after_slept(self):
-        for name in ("search", "retention", "wake", "sleep"):
+        for name in ("search", "retention", "macro", "wake", "sleep"):
             states = parse(stimulus.MODES[name]().lines())
             waits = [number for number, (outputs, moves) in states.items()
                      if level(outputs, "sleep_request") == 1 and moves[0][0][stimulus.INPUTS.index("slept")] == "1"]
             self.assertTrue(waits, name)
+
+    def test_retention_writes_before_sleep_and_reads_after(self):
+        states = parse(stimulus.MODES["retention"]().lines())
+        asking = [number for number, (outputs, _) in states.items() if outputs and level(outputs, "sleep_request")]
+        writes = [number for number, (outputs, _) in states.items() if outputs and level(outputs, "we")]
+        strobes = [number for number, (outputs, _) in states.items() if outputs and level(outputs, "strobe")]
+        self.assertEqual((len(writes), len(strobes)), (16, 16))
+        self.assertLess(max(writes), min(asking))
+        self.assertGreater(min(strobes), max(asking))
 
     def test_schedule_without_finish_fails(self):
         schedule = stimulus.Schedule()
