@@ -73,3 +73,18 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# CONTROLLER FLOW
+# The stock OpenROAD flow on sky130hd, in build/flow. Prints the routed violations and the worst slack at the
+# slow and fast corners.
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
+# DRV COUNTERS
+# The drv testbenches' lost-state flags, one for each data cell and canary.
+DRV_COUNTERS := build/bench/drv_array_counters.spice build/bench/drv_canary_counters.spice
+all: $(DRV_COUNTERS)
+
+$(DRV_COUNTERS) &: benches/drv_counters.py
+	$(PYTHON) benches/drv_counters.py build/bench
