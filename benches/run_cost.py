@@ -31,12 +31,13 @@ def logs(run):
 def run_seconds(run):
     """Processor seconds of one run folder, or None.
 
-    A command bench prints its own processor time, children included (benches/cpu_time.py). A deck is one
+    A command bench prints its own processor time, children included (benches/cpu_time.py), into the
+    command.log that sign-off keeps of its output. A deck is one
     ngspice process on one thread, whose elapsed time stands for its processor time, since sign-off starts no
     more runs than there are cores.
     """
     total, found = 0.0, False
-    for log in logs(run):
+    for log in sorted(run.glob("*.log")):
         match = COMMAND_SECONDS.search(log.read_text(errors="replace"))
         if match:
             return float(match[1])

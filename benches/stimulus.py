@@ -173,9 +173,11 @@ def search():
     return schedule
 
 
-def retention():
+def retention(calibrated=False):
     schedule = Schedule()
     schedule.reset()
+    if calibrated:
+        calibrate(schedule)
     write_all(schedule)
     sleep_and_wake(schedule)
     read_all(schedule)
@@ -185,15 +187,7 @@ def retention():
 
 
 def macro():
-    schedule = Schedule()
-    schedule.reset()
-    calibrate(schedule)
-    write_all(schedule)
-    sleep_and_wake(schedule)
-    read_all(schedule)
-    schedule.idle(2)
-    schedule.finish()
-    return schedule
+    return retention(calibrated=True)
 
 
 def wake():

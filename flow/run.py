@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+"""The controller through the stock OpenROAD flow on sky130hd, in build/flow: prints the routed violations and
+the worst setup and hold slack at the slow and fast corners for the flow bench."""
+
 import os
 import re
 import resource

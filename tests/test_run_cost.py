@@ -51,7 +51,7 @@ class BenchTable(unittest.TestCase):
 
     def test_command_time_wins_over_its_ngspice_logs(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.make(folder, "search", "tt", {"run.log": "code = 9\ncpu_seconds: 301.5\n",
+            self.make(folder, "search", "tt", {"command.log": "code = 9\ncpu_seconds: 301.5\n",
                                                "search.log": "Total elapsed time (seconds) = 290.0 \n"})
             self.assertEqual(run_cost.run_seconds(Path(folder) / "spec" / "search" / "tt"), 301.5)
 
@@ -68,7 +68,7 @@ class BenchTable(unittest.TestCase):
 
     def test_garbled_command_time_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.make(folder, "logic", "tt", {"run.log": "cpu_seconds: 1.2.3\n"})
+            self.make(folder, "logic", "tt", {"command.log": "cpu_seconds: 1.2.3\n"})
             with self.assertRaises(ValueError):
                 run_cost.run_seconds(Path(folder) / "spec" / "logic" / "tt")
 
