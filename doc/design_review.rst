@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 below came with a failing case worked by hand. A second review of the plan added cases 9 to 12. A review of the
 first cut and its measurements added cases 13 to 20, and the plan for the hold timer and the clock request went
 to a reviewer who had no part in it and got only the requirement and the plan (cases 21 to 29). Cases 32 and 33 were
-found in the testbench runs of the canary's redesign and of the drawn array. The table gives
+found in the testbench runs of the canary's redesign and of the drawn array, and cases 34 to 37 in a review of
+main at commit f853ba4 and in runs with another mismatch draw. The table gives
 the fix that the design carries and the testbench row that covers it. Where a case is not covered yet, the row
 is on the open-items list (signoff/pending) and says so.
 
@@ -105,7 +106,7 @@ is on the open-items list (signoff/pending) and says so.
        at tt, so the search, retention, wake, sleep and macro testbenches never finished in CI (case 8).
      - blocks five binding rows
      - The long part of every hold is timed by the always-on hold timer with CLK stopped (CLK_REQ low). A
-       calibration now takes about 218 clocked cycles, and the testbench clock stops while CLK_REQ is low.
+       calibration now takes 113 clocked cycles, and the testbench clock stops while CLK_REQ is low.
      - search at tt prints clocked_cycles and time_points; the run cost table of every whole-loop run in CI
    * - 14
      - With the canary skew on, hold entry parked the header at the bleeder current, so the canary load pulled
@@ -254,4 +255,34 @@ is on the open-items list (signoff/pending) and says so.
        step at 20 ns (10 ns in rw).
      - array_hold (extracted array, every corner); retention_256 and rw_checkerboard on the extracted array at
        every corner
-
+   * - 34
+     - With another mismatch draw (seed 7) at sf, the DAC's code lines DC0 to DC3 sat at 0.34 to 0.58 V while
+       the controller drove them high, and VDAC followed another code. Each DAC code buffer wrote its true
+       output to a node named d1 to d4, which SPICE folds onto the port of the same name, so it was a latch
+       that the controller's buffer had to overpower.
+     - makes the search and retention rows pass or fail falsely
+     - The select lines are named sel0 to sel4 and sel0_b to sel4_b. Every whole-loop run fails when a DAC input
+       spends more than 20 ns between 20% and 80% of VDD, or VDAC is more than 10 mV from the code register when
+       a hold timer ends or a restore begins (from 2 us on).
+     - search, retention, macro, wake, sleep and rw (dac_input_off_ns, dac_error_mv) at every corner and sample
+   * - 35
+     - A reset inside a trial hold or in sleep turned PGH and PSW on and released HOLD and ISO at once, and READY
+       could rise before VDDP had had its restore cycles.
+     - loses data at a reset
+     - Reset holds the macro in its sleep state, the regulator on at code 31, and its release runs the restore
+       before READY. The array keeps its data through a reset.
+     - logic (resets in a trial hold, in sleep and with SLEEP held; logic_reset fails on any unknown output) and
+       the controller co-simulation test
+   * - 36
+     - A calibration that ends with CAL_FAIL sets code 31, and one whose trials all pass sets code 1, so either
+       could pass every locked row.
+     - makes the search and retention rows pass falsely
+     - The search prints cal_fail, band_misses and exposure_us, and each is a row of the project's own.
+     - search_cal_fail and search_band_misses (at most 0) and search_exposure (at least 3 us) at every corner
+   * - 37
+     - With another mismatch draw at sf, the regulator's res_xhigh_po zero resistor overflowed a power in the
+       kit's model and ended the run.
+     - voids a run, and so fails CI
+     - The bias string and the zero resistor are res_high_po, linear in the kit's ngspice models, to the same
+       resistance at tt; a .noise run gave the string its thermal noise.
+     - regulator_ac, hold and hold_timer at every corner; every whole-loop testbench

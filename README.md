@@ -31,7 +31,7 @@ SystemVerilog co-simulated in ngspice through d_cosim and Icarus, and the whole 
 |---|---|---|
 | CLK | in | 50 MHz clock; it may stop while CLK_REQ is low |
 | CLK_REQ | out | low while the hold timer runs and in sleep; CLK must run while it is high |
-| RST_N | in | asynchronous reset, active low; CODE is 31 after reset |
+| RST_N | in | asynchronous reset, active low: the macro sleeps while it is low and restores after it rises; CODE is 31 after reset |
 | CS, WE | in | access request and write enable, sampled at CLK rising |
 | ADDR[3:0], DIN[15:0] | in | word address and write data |
 | DOUT[15:0] | out | read data, valid at the CLK rising edge that ends the read cycle; 0 in sleep |
@@ -52,6 +52,12 @@ A read or write is one CLK cycle. Precharge runs while CLK is high and the word 
 hold during calibration is a sleep in every respect but its length: the periphery header PGH is off, HOLD
 turns the bit-line keepers on and clamps every word line, and the regulator holds VDDAR at the trial code.
 
+A reset puts the macro in its sleep state at once, whatever it was doing: HOLD and ISO on, PGH and PSW off, and
+the regulator holding the array at code 31, with the discharge off. The release runs the restore sequence, and
+READY rises 11 cycles after RST_N. Since the regulator can only raise VDDAR in reset, the array keeps its data
+through a reset, a reset in a calibration trial or in sleep included. The code register returns to 31, so a
+reset is followed by a calibration.
+
 The long part of every hold is timed by the always-on hold timer, whose current is mirrored from the same bias
 as the canary leakers, so its length follows their flip time. CLK_REQ is low while the timer runs, and the chip
 around the macro may stop CLK then. The discharge stops at the comparator trip by itself, and the regulator
@@ -61,91 +67,115 @@ latches the trip for the controller, which checks it once the clock runs again.
 |---|---|
 | hold entry | HOLD, ISO on and PGH off; 5 cycles for the regulator bias; PSW off, discharge and hold timer on (CLK_REQ low); the timer covers the discharge, the settling and, in a trial, the canaries' exposure; 2 to 3 cycles after it ends the controller checks the trip |
 | sleep | SLEEP_ACK rises at the end of hold entry if SLEEP is still high, otherwise the macro restores at once; CLK_REQ stays low until SLEEP falls |
-| restore | PGH on and 20 cycles; PSW on and regulator off, 5 cycles; HOLD and ISO off; READY one cycle later |
+| restore | PGH on and 2 cycles; PSW on and regulator off, 5 cycles; HOLD and ISO off; READY one cycle later |
 | calibration trial | canary row written to its weak value (Q = 1), hold entry at the trial code, restore, canary read; the trial passes when all 16 canaries read 1 |
-| calibration | five bisection trials over codes 0 to 31 find c*, the lowest passing code; a sixth trial confirms c* + 1, which CODE takes; otherwise, or when the comparator never trips, CODE is 31 with CAL_FAIL; about 218 clocked cycles in all |
+| calibration | five bisection trials over codes 0 to 31 find c*, the lowest passing code; a sixth trial confirms c* + 1, which CODE takes; otherwise, or when the comparator never trips, CODE is 31 with CAL_FAIL; 113 clocked cycles in all |
 
 ## Results
 
-The figures come from one run of `bash .ci/run` on a clean clone of commit 714f8dc with an empty HOME on 8
-cores (sign-off seven runs at a time), which took 6,539 s and ended SIGNOFF OPEN: the rows that are still open
-(the model, the controller's flow and the project's canary_tracking aim) are on the open-items list, and every
-other row was met. The From column says what each figure was simulated on. The full array is drawn and
-extracted (signoff/array.toml, SIGNOFF PASS in the same CI run), so rw, retention, macro and sleep run on its
-extracted netlist; drv and regulator_dc hold the array at DC on its schematic; search and wake run on the
-reduced schematic array with estimated wire loads. Every periphery and loop block is schematic.
+The figures come from one run of `bash .ci/run` on a clean clone of commit c8a3856 with an empty HOME on 8
+cores (sign-off seven runs at a time), which took 3,097 s, exited 0 and ended SIGNOFF OPEN: the rows that are
+still open (the model and the project's canary_tracking aim) are on the open-items list, and every other row
+was met. The From column says what each figure was simulated on. The full array is drawn and extracted
+(signoff/array.toml, SIGNOFF PASS in the same CI run), so rw, retention, macro and sleep run on its extracted
+netlist; drv holds the array at DC on its schematic, and regulator_dc on a replica of it whose current is
+checked against the schematic array (array_load_replica); search and wake run on the reduced schematic array
+with estimated wire loads. Every periphery and loop block is schematic.
 
 | Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
 | rw_checkerboard | at least 128 bits | 128 | every corner | extracted array | met |
 | search_runs (loop-set voltage) | 320 to 920 mV | 380.6 to 581.5 mV | ff_hot, ss_cold | reduced schematic array | met |
-| retention_256 | at least 256 bits | 256 in all 10 runs, held at 378.5 to 602.6 mV | every corner and sample | extracted array | met |
-| canary_margin | at least 40 mV | 49.2 mV | sf_hot, sample 1 | schematic array (drv, 5 samples) | met |
+| retention_256 | at least 256 bits | 256 in all 10 runs, held at 375.6 to 605.6 mV | every corner and sample | extracted array | met |
+| canary_margin | at least 40 mV | 51.97 mV | sf_hot, sample 1 | schematic array (drv, 5 samples) | met |
 | model_agreement | at most 20 mV | none | | | open: no model yet |
-| regulator_accuracy | at most 15 mV | 5.58 mV | tt, sample 4 | schematic (regulator_dc, 5 samples) | met |
-| regulator_phase_margin | at least 45 deg | 66.7 deg | ff_hot | schematic | met |
-| regulator_gain_margin | at least 10 dB | 22.9 dB | ff_hot | schematic | met |
-| wakeup | at most 2 us | 0.582 us | ss_cold | reduced schematic array | met |
+| regulator_accuracy | at most 15 mV | 8.80 mV | ss_cold, sample 3 | schematic, replica array load (regulator_dc, 5 samples) | met |
+| regulator_phase_margin | at least 45 deg | 67.9 deg | ff_hot | schematic | met |
+| regulator_gain_margin | at least 10 dB | 21.6 dB | ff_hot | schematic | met |
+| wakeup | at most 2 us | 0.222 us | fs_hot | reduced schematic array | met |
 | sleep_current | at most 3 uA | 1.65 uA | tt | extracted array | met |
-| sleep_current_hot (stretch) | at most 6 uA | 2.57 uA | ff_hot | extracted array | met |
+| sleep_current_hot (stretch) | at most 6 uA | 2.50 uA | ff_hot | extracted array | met |
 | macro_function | at least 256 bits | 256 | tt | extracted array | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | RTL | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | open: no flow script yet |
-| canary_tracking | at most 100 mV | 59.5 to 161.1 mV | ff_hot, sample 2 | schematic array (drv, 5 samples) | open: unmet after three attempts |
-| canary_flip_time | at most 2 us | 1.73 us | ss_cold | schematic | met |
+| flow_violations | 0 | 0 | slow and fast | stock flow, sky130hd | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 6.27 ns, 0.119 ns | slow and fast, 5% derate | stock flow, sky130hd | met |
+| canary_tracking | at most 100 mV | 63.5 to 161.3 mV | ff_hot, sample 4 | schematic array (drv, 5 samples) | open: unmet after three attempts |
+| search_cal_fail | 0 | 0 | every corner | reduced schematic array | met |
+| search_band_misses | 0 | 0 | every corner | reduced schematic array | met |
+| search_exposure | at least 3 us | 5.87 us | ff_hot | reduced schematic array | met |
+| canary_flip_time | at most 2 us | 1.66 us | ss_cold | schematic | met |
 | hold_undershoot | at most 10 mV | 0 mV | every corner | schematic | met |
-| hold_settle_error | at most 15 mV | 1.99 mV | ss_cold | schematic | met |
+| hold_settle_error | at most 15 mV | 1.96 mV | ss_cold | schematic | met |
 | hold_inflow | at most 0.1 uA | 0.00006 uA | ff_hot | schematic | met |
 | trial_undershoot | at most 10 mV | 0 mV | every corner | schematic | met |
-| trial_overshoot | at most 5 mV | 3.61 mV | ss_cold | schematic | met |
-| hold_timer_length | 7.5 to 12 us | 7.65 to 11.64 us | ff_hot, ss_cold | schematic | met |
+| trial_overshoot | at most 5 mV | 3.54 mV | ss_cold | schematic | met |
+| hold_timer_length | 7.5 to 12 us | 7.98 to 11.18 us | ff_hot, ss_cold | schematic | met |
 | hold_timer_idle | at most 1 nA | 0.32 nA | ff_hot | schematic | met |
 | hold_timer_clk_req | 0 errors | 0 | | schematic | met |
 | column_inflow | at most 0.1 uA | 0 uA | ff_hot | schematic | met |
-| column_sleep_leakage | at most 20 nA | 1.53 nA | ff_hot | schematic | met |
+| column_sleep_leakage | at most 20 nA | 1.52 nA | ff_hot | schematic | met |
+| array_load_replica | at most 10% | 8.34% | ff_hot, sample 3 | schematic array and replica | met |
 | array_hold_bits (signoff/array.toml) | at least 256 bits | 256 | every corner | extracted array | met |
 
-The last thirteen rows, from canary_tracking on, are the project's own. The canary rows sweep each mismatch sample at 0 C and at 70 C and
-pair the lower canary with the higher cell, because the code can be calibrated at one end of the temperature
-range and used at the other; canary_margin takes the worst of the four SKEW settings and canary_tracking the
-default one. canary_tracking stays open with its best figure: a canary that fails closer to the array flips
-too slowly for canary_flip_time (Design notes, Canary tracking). The sleep current leaves out the
-controller's leakage, since the controller is RTL in co-simulation. The two planted faults (the canary's
-low-node source on the wrong node, and a bitcell drawn without its n-tap) were caught in the same CI run, by
-canary_flip_time and by DRC.
+The last seventeen rows, from canary_tracking on, are the project's own. The canary rows sweep each mismatch
+sample at 0 C and at 70 C and pair the lower canary with the higher cell, because the code can be calibrated at
+one end of the temperature range and used at the other; canary_margin takes the worst of the four SKEW settings
+and canary_tracking the default one. canary_tracking stays open with its best figure: a canary that fails
+closer to the array flips too slowly for canary_flip_time (Design notes, Canary tracking). A calibration that
+ends with CAL_FAIL, or whose trials leave VDDAR outside its band, fails a search row, since its code (31 or 1)
+would sit at an edge of search_runs. The sleep current leaves out the controller's leakage, since the
+controller is RTL in co-simulation. The three planted faults were caught in the same CI run: the canary's
+low-node source on the wrong node by canary_flip_time (10 us), the search's confirming trial without its step
+up by logic_bench (19 failures), and a bitcell drawn without its n-tap by DRC.
 
 The crossings that the locked corners leave out (ff at 70 C and 1.62 V, fs at 0 C and 1.62 V, ss with low
-and ff with high resistors and capacitors) were run once with `make crossings` at commit 714f8dc, outside CI.
-Every row was met at every crossing but canary_tracking, which reads 108 to 159.6 mV there (doc/crossings.md).
+and ff with high resistors and capacitors) were run once with `make crossings` at commit 714f8dc, outside CI,
+before the changes of commits 458106c to c8a3856. Every row was met at every crossing but canary_tracking,
+which read 108 to 159.6 mV there (doc/crossings.md).
 
 ### Whole-loop testbenches
 
 The search, retention, wake, sleep and macro testbenches simulate the whole circuit with the controller in
 co-simulation. Their clock stops while CLK_REQ is low and their pins follow the macro's handshake, so a
-calibration costs 246 clocked cycles and seven timed holds. Every whole-loop testbench, rw too, holds its
-supply and reference at 0 V at the operating point and ramps them up, since the full array's operating point
-failed gmin and source stepping with the supplies up (Design notes, Clock request and testbenches). The
-testbenches with timed holds cap the time step at 20 ns. A run whose VREF leaves 1.15 to 1.25 V after the
-ramp counts as unfinished. Each whole-loop run prints its clocked cycles and time points, and CI prints them
-with the run time of every run. The figures below are from the CI run at commit 714f8dc, seven runs sharing
-the machine.
+calibration costs 113 clocked cycles and seven timed holds, and the search run 146 cycles with its reset and
+sleep. Every whole-loop testbench, rw too, holds its supply and reference at 0 V at the operating point and
+ramps them up, since the full array's operating point failed gmin and source stepping with the supplies up
+(Design notes, Clock request and testbenches); RST_N falls at 1 ns, as from a power-on reset, so the macro
+powers up in its sleep state. The testbenches with timed holds cap the time step at 20 ns. A run counts as
+unfinished when its VREF leaves 1.15 to 1.25 V after the ramp, when a DAC input spends more than 20 ns between
+20% and 80% of VDD, or when VDAC is more than 10 mV from the code register at the end of a hold timer or the
+start of a restore (from 2 us on). Reads follow each other one a cycle, and DOUT is checked at every strobed
+edge. Each whole-loop run prints its clocked cycles and time points.
 
-| Testbench | Clocked cycles | Time points | Seconds, one thread |
-|---|---|---|---|
-| search, 5 corners | 246 | 10,530 to 11,481 | 489 to 530 |
-| retention's search, 10 runs | 246 | 10,326 to 11,830 | 475 to 562 |
-| retention's full-array part, 10 runs (extracted array) | 96 | 5,128 to 5,366 | 705 to 829 |
-| macro at tt (extracted array) | 324 | 15,099 | 1,675 |
-| wake, 5 corners | 81 | 4,112 to 4,250 | 202 to 222 |
-| sleep at tt and ff_hot (extracted array) | 18 | 1,288 to 1,398 | 150 to 152 |
-| rw, 5 corners (extracted array, 10 ns cap) | 34 | 1,951 to 2,004 | 279 to 315 |
+### Sign-off cost
 
-CI took 6,539 s (109 minutes) on 8 cores, against 3,250 to 3,591 s before the array was drawn. That is within
-the 120 minutes at which a landing fails but far over the 60 minutes that CI aims at. The extracted array
-doubled the full-array runs (retention's full-array part about 780 s against about 400 s, macro 1,675 s
-against about 1,000 s), drv's 2 mV steps made each of its 25 runs about five times longer (289 to 398 s), and for the last 38 minutes
-the crossing runs (`make crossings`, niced) shared the machine. The macro run starts last, once every other
-run has started, and is the last to end.
+CI prints the processor time of every sign-off run, by bench, and the clocked cycles and time points of every
+whole-loop run (benches/run_cost.py). A command bench's time is its own and its children's, as
+benches/cpu_time.py prints it; a deck's is ngspice's elapsed time on one thread, since sign-off starts no more
+runs than there are cores. .ci/run starts as many runs at a time as the cores allow and the available memory
+over 3,300 MB, since a full-array run takes 3.2 GB. The table is from the CI run at commit c8a3856: 8 cores,
+23,652 MB available, seven runs at a time, and with seven full-array runs at once 1.6 GB was left.
+
+| Bench | Runs | Seconds a run | CPU minutes | Aim at tt | Clocked cycles, time points |
+|---|---|---|---|---|---|
+| retention | 10 | 1,002 to 1,068 (search part 335 to 457, full-array part 571 to 701) | 173.5 | 12 minutes, missed (1,033 and 1,043 s) | search 146, 8,212 to 9,765; full-array part 71, 4,182 to 4,432 |
+| drv | 25 | 75 to 162 | 51.2 | 75 s, missed (112 to 144 s) | |
+| search | 5 | 328 to 364 | 29.4 | 5 minutes, missed (354 s) | 146, 8,223 to 9,383 |
+| macro | 1 | 1,421 | 23.7 | 15 minutes, missed | 191, 11,588 |
+| rw | 5 | 244 to 269 | 21.9 | | 36, 1,803 to 1,869 |
+| regulator_dc | 25 | 15 to 46 | 9.4 | 60 s, met | |
+| wake | 5 | 65 to 102 | 6.3 | | 39, 1,855 to 1,984 |
+| sleep | 2 | 177 to 186 | 6.1 | | 26, 1,477 to 1,582 |
+| flow | 1 | 250 | 4.2 | | |
+| hold, hold_timer, regulator_ac, canary_flip, column_hold, array_load, logic | 27 | 0 to 45 | 7.2 | | |
+| all of signoff/niakeep.toml | 106 | | 332.7 | 240 CPU minutes, missed | |
+| array_hold (signoff/array.toml) | 5 | 31 to 42 | 3.0 | | |
+
+CI took 3,097 s of wall time, and the sign-off of the macro 2,879 s (48 minutes) with 20,037 s of processor
+time, against 6,227 s and about 540 CPU minutes in the review of commit f853ba4. On a machine of 2 cores the
+same sign-off would take about 167 minutes, more than the 120 at which a landing fails: retention's ten runs
+are over half of it, and each of its time points on the extracted array costs about 0.15 s. What was cut, what
+was tried and why the missed aims stand is in the design notes (Sign-off within its CI budget).
 
 ## Layout
 
@@ -176,8 +206,9 @@ off; `SIGNOFF OPEN` means that every failing item is on the open-items list, sig
 
 | Command | What it does |
 |---|---|
-| `make macro` | the main job: builds the controller and the pin drivers, then runs the whole-macro testbench at tt and prints its figures (about 17 CPU minutes) |
+| `make macro` | the main job: builds the controller and the pin drivers, then runs the whole-macro testbench at tt and prints its figures (1,615 s of one core at tt, other runs sharing the machine) |
 | `make test` | the project's own tests: the Python measurement and pin-driver code, and the controller co-simulation in ngspice |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd (flow/run.py, in build/flow): routed DRC and antenna violations and the worst setup and hold slack at the slow and fast corners, as the flow bench of sign-off prints them |
 | `make crossings` | every block's shortest testbench at the supply, temperature and resistor crossings that the locked corners leave out, outside CI; writes doc/crossings.md |
 | `make array-picture` | redraws doc/array_layout.png from the built GDS |
 | `make ci` | what CI runs (`bash .ci/run`): build, `signoff run` on every configuration in signoff/, the run cost of every whole-loop run, the open items, and the tests |
@@ -189,6 +220,7 @@ off; `SIGNOFF OPEN` means that every failing item is on the open-items list, sig
 | cells/ | one block a file, hand-written SPICE |
 | layout/ | the array's layout script and its picture script |
 | rtl/ | the controller |
+| flow/ | the controller's stock-flow configuration, constraints and run script |
 | tb/ | the controller's self-checking Icarus testbench |
 | benches/ | ngspice testbenches, the testbench harness with its gated clock, the pin-driver generator and the search and retention scripts |
 | signoff/ | the sign-off configuration, the locked limits (copied, never edited) and the open items |

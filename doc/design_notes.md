@@ -200,6 +200,40 @@ canary of 0 and 70 C against the higher cell, since calibration and sleep can be
   part, so they take the schematic array under the name array_schematic, which make builds from
   cells/array.spice.
 
+## Code lines, reset and regulator resistors
+
+- **A DAC code line sat at 0.5 V while the controller drove it high.** In a retention search at sf_hot with
+  another mismatch draw (`signoff sim --seed 7`, sample 70002), DC1 stayed at 0.50 V from 0.5 us to the end
+  while its bridge output was at 1.62 V, and VDAC followed code 13 instead of 15. The kit buffer was not at
+  fault: 800 sky130_fd_sc_hd__buf_2 under mismatch at sf and 0 C all sat at their rails. The DAC's two code
+  inverters wrote their true output to a node named d1, which SPICE folds onto the port D1, so each code buffer
+  was a latch that the controller's buffer had to overpower. At sf the kit buffer's slow HVT pull-up lost to
+  the latch's fast NMOS and drew 160 uA into it. The select lines are now sel0 to sel4 and sel0_b to sel4_b,
+  and the same deck, rerun with the corrected DAC, held DC1 at 1.62 V. A check over every subcircuit of cells/
+  found no other port that an internal node shadows. Every whole-loop testbench now fails a run in which a DAC
+  input spends more than 20 ns between 20% and 80% of VDD, or VDAC is more than 10 mV from the code that the
+  controller drives when a hold timer ends or a restore begins (benches/guards.inc).
+- **A reset inside a hold released the array.** An asynchronous reset turned PGH and PSW on and released HOLD
+  and ISO at once, and READY could rise before VDDP had had its restore cycles. Reset now holds the macro in
+  its sleep state (HOLD and ISO on, PGH and PSW off, the regulator on at RESET_CODE, discharge off), and its
+  release runs the restore sequence before READY. The regulator can only raise VDDAR in reset, so the array
+  keeps its data through a reset. The logic bench covers a reset in a trial hold, in sleep and with SLEEP held,
+  and the co-simulation test a reset in a trial hold and in sleep (24 of 24 checks).
+- **The regulator's last res_xhigh_po overflowed.** A search with another mismatch draw at sf stopped on
+  "out of range for ^" in the zero resistor, the failure that moved the DAC string to res_high_po. The bias
+  string is now 16 res_high_po units of 382 kohm (w = 0.35 um, l = 382.6 um) and the zero resistor two of 299
+  kohm, to the same resistance at tt (a DC sweep read 1.5266 Mohm for the old bias unit and 0.9949 kohm/um
+  plus 0.97 kohm for res_high_po at w = 0.35 um). A .noise run of two units read 1.573 uV over 1 kHz against
+  1.573 uV from 4kTR, so the string makes its thermal noise. The new string has the kit's temperature
+  coefficient (0.514e-3/K), which res_xhigh_po loses in ngspice, so the bias current now falls a little with
+  temperature: the hold timer runs 7.98 to 11.18 us over the corners against 7.65 to 11.64 us before. Phase
+  margin is 67.9 deg and gain margin 21.6 dB at worst (ff_hot), trial overshoot 3.54 mV (ss_cold), and every
+  hold row was met at every corner (`signoff sim` of regulator_ac, hold and hold_timer).
+- **VDDP was given 400 ns to rise and took under 1 ns.** The periphery header (600 um) brings VDDP to 95% of
+  VDD 0.67 ns after PGH_EN at ss_cold and 0.51 ns at ff_hot (wake testbench with VDDP saved, `signoff sim`).
+  The restore now waits 2 cycles for VDDP instead of 20, which takes 18 cycles off every restore and brings
+  the wake-up at tt from 0.58 us to 0.22 us.
+
 ## Simulation cost
 
 A whole-loop run is budgeted by its clocked cycles, since each clock edge costs ngspice time points whether or
@@ -281,8 +315,95 @@ machine while other runs shared it.
 - The whole-loop testbenches print clocked_cycles and time_points, and CI prints a table of both with the run
   time of every whole-loop run.
 
+## Sign-off within its CI budget
+
+The review of commit f853ba4 measured about 540 CPU minutes of sign-off, 104 minutes of wall time on 8 cores,
+and a retention run killed for memory. The aims were at most 75 s a drv run, 12 minutes a retention run, 5
+minutes a search, 15 minutes the macro run and 60 s a regulator_dc run at tt, and 240 CPU minutes in all. The
+figures below are `signoff sim` runs at tt on this machine's 8 cores with up to eight runs sharing it, on the
+tree of the commits that follow e7f5fe4. In the CI run at commit c8a3856 the sign-off took 332.7 CPU minutes
+and 48 minutes of wall time (README, Sign-off cost): retention 1,002 to 1,068 s a run, drv 75 to 162 s,
+search 328 to 364 s, macro 1,421 s, regulator_dc 15 to 46 s.
+
+| Run at tt | Before (review, f853ba4) | After | Aim |
+|---|---|---|---|
+| search | 246 cycles, 10,530 to 11,481 points, 465 to 485 s | 146 cycles, 8,915 points, 465 s | 300 s, missed |
+| retention, search part | 246 cycles, 450 to 509 s | 146 cycles, 8,807 and 9,208 points, 465 and 490 s | |
+| retention, full-array part | 96 cycles, 5,359 accepted and 1,024 rejected points (ss_cold), 636 to 1,046 s | 71 cycles, 4,371 accepted and 848 rejected points, 802 s | |
+| retention, whole run | 1,093 to 1,555 s | 1,269 and 1,292 s | 720 s, missed |
+| macro | 324 cycles, 15,099 points, 1,745 s | 191 cycles, 11,588 points, 1,615 s | 900 s, missed |
+| drv | 250 to 310 s | 92 and 103 s (array deck 77 and 88 s, canary deck 15 s) | 75 s, missed |
+| regulator_dc | 130 to 190 s | 34 and 38 s | 60 s, met |
+| rw | 273 to 303 s | 36 cycles, 1,869 points, 319 s | |
+| wake | 205 to 224 s | 39 cycles, 1,939 points, 117 s | |
+| sleep | 150 to 156 s | 215 s | |
+
+- **Fewer clocked cycles.** The VDDP wait of 2 cycles instead of 20 (Code lines, reset and regulator
+  resistors) takes 18 cycles off every restore: seven in a calibration, one in each sleep. Reads follow each
+  other one a cycle, with DOUT checked at every strobed edge (benches/read_checks.inc), instead of two cycles
+  a read. The whole-loop decks read only the kit cells that the controller's bridge uses (one,
+  sky130_fd_sc_hd__buf_2) instead of the whole library, which took the retention deck from 695,430 to 679,871
+  lines: the extracted array's parasitics are nearly all of it, and the run still takes 3.2 GB.
+- **Retention preset in sleep, not taken up.** The issue's way was to start the full-array part in sleep with
+  the array preset by `.ic` and VDDAR at the searched code. That needs the supplies up at the operating point,
+  and the full array's operating point then spent more than 14 minutes in gmin stepping before the run was
+  stopped, as the supplies-up operating point had failed before (Clock request and testbenches). A preset
+  with the supplies ramped from 0 V cannot hold: the cells and VDDAR discharge as the supply starts at 0 V.
+  The part therefore still writes, sleeps, wakes and reads, with the cycles above cut. Its cost is the
+  extracted array's 21,878 equations: 0.18 s a time point, 30,028 Newton iterations for 4,371 points.
+- **The search and the macro run miss their aims** by the cost of a time point, 52 ms on the reduced array
+  and 0.14 s on the extracted one, at about 30 points a clocked cycle and one point every 20 ns of a timed
+  hold. A larger step in the holds overran the discharge trip before (Simulation cost). Nothing else was tried.
+- **drv** ramps the canaries in a deck of their own (benches/drv_canary.sp, the canary row with its two
+  dummies, the DAC, the regulator and the skew bias, 15 s), since the 256 data cells played no part in the
+  canary ramps but cost each of them their devices. The array deck keeps the netlist that it had, so each
+  mismatch sample draws the same data cells: drv_cell_mv at tt read 258.07 and 252.79 mV for samples 1 and 2
+  before and after the split. The canaries are drawn anew, and margin_default_mv at tt reads 117.6 and 134.8
+  mV. The loss counters of both decks come from benches/drv_counters.py. The coarse ramp that brackets each
+  failure and a fine ramp over the bracket were not built; the array deck's four ramps at 2 mV steps are
+  the 77 to 88 s that miss the aim.
+- **regulator_dc, seven attempts.** (1) The supplies ramped and the codes swept up: codes 0 to 3 came out
+  32 to 252 mV off, since VDDAR could not fall to them. (2) Ramped at code 31 and swept down: 4.13 and 6.34 mV
+  at tt, as before, but 15,000 iterations and 215 s. (3) Ramped with a discharge pulse: 22 to 260 mV off.
+  (4) Every latch given its state, the 86 dummy cells too: the operating point fell to 231 to 650 iterations,
+  but the transient's 3,700 iterations at 25 ms each still took 101 to 185 s. Left free without mismatch, the
+  48 cells of the dummy rows sit at their metastable point, and at ff_hot they drew 12 nA more than the
+  stored array at 0.30 V (22.8 against 10.6 nA). (5) Codes 2 us apart instead of 4: at ss_cold VDDAR had not
+  settled (8.97 mV against 1.96 mV, load 16 nA against 3.8 nA) and the run took 113 s against 122 s. (6) A
+  replica load, 16 of the 304 cells that have both bit lines on VDDAR times 19 and the other kinds likewise:
+  7 to 8 s, but 3.0 to 13.7% off the full array's current under mismatch at ff_hot (3 samples). (7) The
+  replica kept: a quarter of the 304 (76, times 4), half of the 38 side-column cells, half of the canaries,
+  with current-controlled sources drawing the rest. It is 2.0 to 8.3% off the full array's current over 5
+  mismatch samples at ff_hot and 0.002% off without mismatch (benches/array_load.sp, the project's row
+  array_load_replica at most 10%), and regulator_dc at tt runs in 34 and 38 s with 4.26 and 5.30 mV.
+- **Guards that counted one check short.** The VDAC checks counted their edges as the mean of a 0/1 vector
+  times its length, which came out a hair under the whole number, so the last check of each loop was
+  skipped. Every such count is now rounded (`floor(x + 0.5)`), in the guards, the read checks, search's
+  holds and the clocked cycles.
+- **VDAC settling after power-up.** With the new guards, wake and rw failed at the restore that ends the
+  power-on reset, about 0.42 us in: VDAC read 0.974 V at code 31. The supply ramp lifts VDAC above VREF (1.253
+  V at 0.15 us) and it settles with a time constant of about 0.17 us (0.925 V at 0.8 us, 0.921 V at 1 us, wake
+  testbench at tt run to 4 us). Nothing holds data then, and a VDAC above its code holds the array higher,
+  so the guard checks VDAC from 2 us on.
+- **The CI run at commit 909e473 failed on its cost table.** Sign-off keeps a command bench's output in
+  command.log, which benches/run_cost.py left out of its search for `cpu_seconds:`, so flow and logic gave no
+  time and retention, drv and search were timed by their ngspice runs alone. The table now reads command.log
+  too, and the CI run at commit c8a3856 passed with 106 runs timed and 332.7 CPU minutes in all.
+- **regulator_accuracy's worst sample.** The CI run at commit c8a3856 read 8.80 mV at ss_cold sample 3, an
+  amplifier offset of 8.88 mV, against 5.58 mV at worst (tt sample 4) in the CI run at commit 714f8dc. The
+  deck with the full array instead of the replica, at commit e7f5fe4, gave 8.7979, 3.0516 and 1.1174 mV for
+  ss_cold samples 3 to 5 against the replica's 8.7979, 3.0553 and 1.1175 mV (`signoff sim`, 288 to 712 s a
+  run; samples 1 and 2 were stopped unfinished after 11 minutes), so the replica did not move it. It came with the regulator's new resistors (commit
+  c305a81); these runs did not separate the resistors' own mismatch from the new draws of the other devices.
+- **Parallel runs by memory.** .ci/run sets the runs at a time to the smaller of the cores and the available
+  memory over 3,300 MB, since a full-array run takes 3.2 GB.
+
 ## Open
 
 - **The canaries sit above the array by more than 100 mV at most corners** at the default SKEW (see Canary
   tracking), against the project's own aim of at most 100 mV.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
+- **The sign-off costs 332.7 CPU minutes against its aim of 240** (CI run at commit c8a3856), and would not
+  land within 120 minutes on 2 cores. Retention's full-array part is the place to look: 0.15 s a time point on
+  the extracted array, ten runs. Neither a preset start in sleep (Sign-off within its CI budget) nor a cheaper
+  array view for it has been found yet.
