@@ -36,51 +36,30 @@ end
 
 let dac_error_mv = 0
 let guard_checks = 0
-let guard_high = v(xdut.timer_done) gt guard_half
-let guard_rises = floor(mean((guard_high[1,guard_last] - guard_high[0,guard_before]) gt 0.5) * guard_last + 0.5)
-let guard_rise = 1
-while guard_rise le guard_rises
-  meas tran guard_edge_at when v(xdut.timer_done)=$&guard_half rise=$&guard_rise
-  let guard_at = guard_edge_at - 2n
-  meas tran guard_bit0 find v(xdut.xctrl.dc0_a) at=$&guard_at
-  meas tran guard_bit1 find v(xdut.xctrl.dc1_a) at=$&guard_at
-  meas tran guard_bit2 find v(xdut.xctrl.dc2_a) at=$&guard_at
-  meas tran guard_bit3 find v(xdut.xctrl.dc3_a) at=$&guard_at
-  meas tran guard_bit4 find v(xdut.xctrl.dc4_a) at=$&guard_at
-  let guard_code = (guard_bit0 gt guard_half) + 2 * (guard_bit1 gt guard_half) + 4 * (guard_bit2 gt guard_half) + 8 * (guard_bit3 gt guard_half) + 16 * (guard_bit4 gt guard_half)
-  meas tran guard_vdac find v(xdut.vdac) at=$&guard_at
-  let guard_error_mv = abs(guard_vdac - 0.30 - 0.02 * guard_code) * 1000
-  if guard_at gt 2e-6
-    echo DAC check before timer_done rises at $&guard_edge_at s: code $&guard_code, VDAC $&guard_vdac V
-    if guard_error_mv gt dac_error_mv
-      let dac_error_mv = guard_error_mv
+foreach guard_signal timer_done pgh_en
+  let guard_high = v(xdut.$guard_signal) gt guard_half
+  let guard_rises = floor(mean((guard_high[1,guard_last] - guard_high[0,guard_before]) gt 0.5) * guard_last + 0.5)
+  let guard_rise = 1
+  while guard_rise le guard_rises
+    meas tran guard_edge_at when v(xdut.$guard_signal)=$&guard_half rise=$&guard_rise
+    let guard_at = guard_edge_at - 2n
+    meas tran guard_bit0 find v(xdut.xctrl.dc0_a) at=$&guard_at
+    meas tran guard_bit1 find v(xdut.xctrl.dc1_a) at=$&guard_at
+    meas tran guard_bit2 find v(xdut.xctrl.dc2_a) at=$&guard_at
+    meas tran guard_bit3 find v(xdut.xctrl.dc3_a) at=$&guard_at
+    meas tran guard_bit4 find v(xdut.xctrl.dc4_a) at=$&guard_at
+    let guard_code = (guard_bit0 gt guard_half) + 2 * (guard_bit1 gt guard_half) + 4 * (guard_bit2 gt guard_half) + 8 * (guard_bit3 gt guard_half) + 16 * (guard_bit4 gt guard_half)
+    meas tran guard_vdac find v(xdut.vdac) at=$&guard_at
+    let guard_error_mv = abs(guard_vdac - 0.30 - 0.02 * guard_code) * 1000
+    if guard_at gt 2e-6
+      echo DAC check before $guard_signal rises at $&guard_edge_at s: code $&guard_code, VDAC $&guard_vdac V
+      if guard_error_mv gt dac_error_mv
+        let dac_error_mv = guard_error_mv
+      end
+      let guard_checks = guard_checks + 1
     end
-    let guard_checks = guard_checks + 1
+    let guard_rise = guard_rise + 1
   end
-  let guard_rise = guard_rise + 1
-end
-let guard_high = v(xdut.pgh_en) gt guard_half
-let guard_rises = floor(mean((guard_high[1,guard_last] - guard_high[0,guard_before]) gt 0.5) * guard_last + 0.5)
-let guard_rise = 1
-while guard_rise le guard_rises
-  meas tran guard_edge_at when v(xdut.pgh_en)=$&guard_half rise=$&guard_rise
-  let guard_at = guard_edge_at - 2n
-  meas tran guard_bit0 find v(xdut.xctrl.dc0_a) at=$&guard_at
-  meas tran guard_bit1 find v(xdut.xctrl.dc1_a) at=$&guard_at
-  meas tran guard_bit2 find v(xdut.xctrl.dc2_a) at=$&guard_at
-  meas tran guard_bit3 find v(xdut.xctrl.dc3_a) at=$&guard_at
-  meas tran guard_bit4 find v(xdut.xctrl.dc4_a) at=$&guard_at
-  let guard_code = (guard_bit0 gt guard_half) + 2 * (guard_bit1 gt guard_half) + 4 * (guard_bit2 gt guard_half) + 8 * (guard_bit3 gt guard_half) + 16 * (guard_bit4 gt guard_half)
-  meas tran guard_vdac find v(xdut.vdac) at=$&guard_at
-  let guard_error_mv = abs(guard_vdac - 0.30 - 0.02 * guard_code) * 1000
-  if guard_at gt 2e-6
-    echo DAC check before pgh_en rises at $&guard_edge_at s: code $&guard_code, VDAC $&guard_vdac V
-    if guard_error_mv gt dac_error_mv
-      let dac_error_mv = guard_error_mv
-    end
-    let guard_checks = guard_checks + 1
-  end
-  let guard_rise = guard_rise + 1
 end
 echo dac_input_off_ns = $&dac_input_off_ns
 echo dac_error_mv = $&dac_error_mv

@@ -20,14 +20,6 @@ let reads = 8
 .control
 echo bits_correct = $&bits_correct
 echo finished = $&finished
-* RUN COST
-let clock_high = v(clk) gt 0.9
-let points = length(clock_high)
-let last_point = points - 1
-let before_last = points - 2
-let clocked_cycles = floor(mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point + 0.5)
-echo clocked_cycles = $&clocked_cycles
-echo time_points = $&points
-rusage all
 .endc
+.include run_cost.inc
 .end

@@ -18,37 +18,20 @@ run
 * the figure fail by far.
 let last = length(time) - 1
 let finished = (v(finish)[last] gt 0.9) * (v(abort)[last] lt 0.9)
+let reads = 1
 .endc
 .include guards.inc
+.include read_checks.inc
 .control
 let wake_us = 1e6
-let wrong = 16
-if finished
+if bits_correct = 16
   meas tran exit_at when v(sleep)=0.9 fall=1
-  meas tran strobe_at when v(strobe)=0.9 rise=1
-  meas tran edge_at when v(clk)=0.9 rise=1 td=$&strobe_at
-  let sample_at = edge_at - 1.5n
-  let wrong = 0
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran level find v(dout$bit) at=$&sample_at
-    meas tran expected find v(expect$bit) at=$&sample_at
-    let wrong = wrong + ((level gt 0.8) ne (expected gt 0.8))
-  end
-  if wrong = 0
-    let wake_us = (edge_at - exit_at) * 1e6
-  end
+  meas tran edge_at when v(clk)=0.9 rise=1 td=$&first_strobe
+  let wake_us = (edge_at - exit_at) * 1e6
 end
 echo wake_us = $&wake_us
-echo wrong_bits = $&wrong
+echo bits_correct = $&bits_correct
 echo finished = $&finished
-* RUN COST
-let clock_high = v(clk) gt 0.9
-let points = length(clock_high)
-let last_point = points - 1
-let before_last = points - 2
-let clocked_cycles = floor(mean((clock_high[1,last_point] - clock_high[0,before_last]) gt 0.5) * last_point + 0.5)
-echo clocked_cycles = $&clocked_cycles
-echo time_points = $&points
-rusage all
 .endc
+.include run_cost.inc
 .end

@@ -373,7 +373,8 @@ search 328 to 364 s, macro 1,421 s, regulator_dc 15 to 46 s.
   replica load, 16 of the 304 cells that have both bit lines on VDDAR times 19 and the other kinds likewise:
   7 to 8 s, but 3.0 to 13.7% off the full array's current under mismatch at ff_hot (3 samples). (7) The
   replica kept: a quarter of the 304 (76, times 4), half of the 38 side-column cells, half of the canaries,
-  with current-controlled sources drawing the rest. It is 2.0 to 8.3% off the full array's current over 5
+  with current-controlled sources drawing the rest (benches/sleep_replica.inc, which regulator_dc and
+  array_load both include). It is 2.0 to 8.3% off the full array's current over 5
   mismatch samples at ff_hot and 0.002% off without mismatch (benches/array_load.sp, the project's row
   array_load_replica at most 10%), and regulator_dc at tt runs in 34 and 38 s with 4.26 and 5.30 mV.
 - **Guards that counted one check short.** The VDAC checks counted their edges as the mean of a 0/1 vector
