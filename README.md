@@ -73,8 +73,8 @@ latches the trip for the controller, which checks it once the clock runs again.
 
 ## Results
 
-The figures come from one run of `bash .ci/run` on a clean clone of commit c8a3856 with an empty HOME on 8
-cores (sign-off seven runs at a time), which took 3,097 s, exited 0 and ended SIGNOFF OPEN: the rows that are
+The figures come from one run of `bash .ci/run` on a clean clone of commit 3600538 with an empty HOME on 8
+cores (sign-off seven runs at a time), which took 3,143 s, exited 0 and ended SIGNOFF OPEN: the rows that are
 still open (the model and the project's canary_tracking aim) are on the open-items list, and every other row
 was met. The From column says what each figure was simulated on. The full array is drawn and extracted
 (signoff/array.toml, SIGNOFF PASS in the same CI run), so rw, retention, macro and sleep run on its extracted
@@ -130,7 +130,7 @@ up by logic_bench (19 failures), and a bitcell drawn without its n-tap by DRC.
 
 The crossings that the locked corners leave out (ff at 70 C and 1.62 V, fs at 0 C and 1.62 V, ss with low
 and ff with high resistors and capacitors) were run once with `make crossings` at commit 714f8dc, outside CI,
-before the changes of commits 458106c to c8a3856. Every row was met at every crossing but canary_tracking,
+before the changes of commits 458106c to 3600538. Every row was met at every crossing but canary_tracking,
 which read 108 to 159.6 mV there (doc/crossings.md).
 
 ### Whole-loop testbenches
@@ -153,27 +153,28 @@ CI prints the processor time of every sign-off run, by bench, and the clocked cy
 whole-loop run (benches/run_cost.py). A command bench's time is its own and its children's, as
 benches/cpu_time.py prints it; a deck's is ngspice's elapsed time on one thread, since sign-off starts no more
 runs than there are cores. .ci/run starts as many runs at a time as the cores allow and the available memory
-over 3,300 MB, since a full-array run takes 3.2 GB. The table is from the CI run at commit c8a3856: 8 cores,
-23,652 MB available, seven runs at a time, and with seven full-array runs at once 1.6 GB was left.
+over 3,300 MB, since a full-array run takes 3.2 GB. The table is from the CI run at commit 3600538: 8 cores,
+23,652 MB available, seven runs at a time. In the CI run at commit c8a3856, with seven full-array runs at once,
+1.6 GB was left.
 
 | Bench | Runs | Seconds a run | CPU minutes | Aim at tt | Clocked cycles, time points |
 |---|---|---|---|---|---|
-| retention | 10 | 1,002 to 1,068 (search part 335 to 457, full-array part 571 to 701) | 173.5 | 12 minutes, missed (1,033 and 1,043 s) | search 146, 8,212 to 9,765; full-array part 71, 4,182 to 4,432 |
-| drv | 25 | 75 to 162 | 51.2 | 75 s, missed (112 to 144 s) | |
-| search | 5 | 328 to 364 | 29.4 | 5 minutes, missed (354 s) | 146, 8,223 to 9,383 |
-| macro | 1 | 1,421 | 23.7 | 15 minutes, missed | 191, 11,588 |
-| rw | 5 | 244 to 269 | 21.9 | | 36, 1,803 to 1,869 |
-| regulator_dc | 25 | 15 to 46 | 9.4 | 60 s, met | |
-| wake | 5 | 65 to 102 | 6.3 | | 39, 1,855 to 1,984 |
-| sleep | 2 | 177 to 186 | 6.1 | | 26, 1,477 to 1,582 |
-| flow | 1 | 250 | 4.2 | | |
-| hold, hold_timer, regulator_ac, canary_flip, column_hold, array_load, logic | 27 | 0 to 45 | 7.2 | | |
-| all of signoff/niakeep.toml | 106 | | 332.7 | 240 CPU minutes, missed | |
-| array_hold (signoff/array.toml) | 5 | 31 to 42 | 3.0 | | |
+| retention | 10 | 908 to 1,083 (search part 361 to 428, full-array part 546 to 656) | 168.3 | 12 minutes, missed (1,083 and 1,041 s) | search 146, 8,212 to 9,765; full-array part 71, 4,182 to 4,432 |
+| drv | 25 | 76 to 162 | 47.0 | 75 s, missed (97 to 118 s) | |
+| search | 5 | 417 to 455 | 35.8 | 5 minutes, missed (455 s) | 146, 8,223 to 9,383 |
+| macro | 1 | 1,405 | 23.4 | 15 minutes, missed | 191, 11,588 |
+| rw | 5 | 280 to 307 | 25.0 | | 36, 1,803 to 1,869 |
+| regulator_dc | 25 | 20 to 56 | 12.0 | 60 s, met | |
+| wake | 5 | 93 to 101 | 8.1 | | 39, 1,855 to 1,984 |
+| sleep | 2 | 186 to 204 | 6.5 | | 26, 1,477 to 1,582 |
+| flow | 1 | 229 | 3.8 | | |
+| hold, hold_timer, regulator_ac, canary_flip, column_hold, array_load, logic | 27 | 0 to 53 | 8.2 | | |
+| all of signoff/niakeep.toml | 106 | | 338.1 | 240 CPU minutes, missed | |
+| array_hold (signoff/array.toml) | 5 | 42 to 63 | 4.1 | | |
 
-CI took 3,097 s of wall time, and the sign-off of the macro 2,879 s (48 minutes) with 20,037 s of processor
+CI took 3,143 s of wall time, and the sign-off of the macro 2,925 s (49 minutes) with 20,356 s of processor
 time, against 6,227 s and about 540 CPU minutes in the review of commit f853ba4. On a machine of 2 cores the
-same sign-off would take about 167 minutes, more than the 120 at which a landing fails: retention's ten runs
+same sign-off would take about 170 minutes, more than the 120 at which a landing fails: retention's ten runs
 are over half of it, and each of its time points on the extracted array costs about 0.15 s. What was cut, what
 was tried and why the missed aims stand is in the design notes (Sign-off within its CI budget).
 

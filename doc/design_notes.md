@@ -321,9 +321,9 @@ The review of commit f853ba4 measured about 540 CPU minutes of sign-off, 104 min
 and a retention run killed for memory. The aims were at most 75 s a drv run, 12 minutes a retention run, 5
 minutes a search, 15 minutes the macro run and 60 s a regulator_dc run at tt, and 240 CPU minutes in all. The
 figures below are `signoff sim` runs at tt on this machine's 8 cores with up to eight runs sharing it, on the
-tree of the commits that follow e7f5fe4. In the CI run at commit c8a3856 the sign-off took 332.7 CPU minutes
-and 48 minutes of wall time (README, Sign-off cost): retention 1,002 to 1,068 s a run, drv 75 to 162 s,
-search 328 to 364 s, macro 1,421 s, regulator_dc 15 to 46 s.
+tree of the commits that follow e7f5fe4. In the CI run at commit 3600538 the sign-off took 338.1 CPU minutes
+and 49 minutes of wall time (README, Sign-off cost): retention 908 to 1,083 s a run, drv 76 to 162 s,
+search 417 to 455 s, macro 1,405 s, regulator_dc 20 to 56 s.
 
 | Run at tt | Before (review, f853ba4) | After | Aim |
 |---|---|---|---|
@@ -390,7 +390,7 @@ search 328 to 364 s, macro 1,421 s, regulator_dc 15 to 46 s.
   command.log, which benches/run_cost.py left out of its search for `cpu_seconds:`, so flow and logic gave no
   time and retention, drv and search were timed by their ngspice runs alone. The table now reads command.log
   too, and the CI run at commit c8a3856 passed with 106 runs timed and 332.7 CPU minutes in all.
-- **regulator_accuracy's worst sample.** The CI run at commit c8a3856 read 8.80 mV at ss_cold sample 3, an
+- **regulator_accuracy's worst sample.** The CI runs at commits c8a3856 and 3600538 read 8.80 mV at ss_cold sample 3, an
   amplifier offset of 8.88 mV, against 5.58 mV at worst (tt sample 4) in the CI run at commit 714f8dc. The
   deck with the full array instead of the replica, at commit e7f5fe4, gave 8.7979, 3.0516 and 1.1174 mV for
   ss_cold samples 3 to 5 against the replica's 8.7979, 3.0553 and 1.1175 mV (`signoff sim`, 288 to 712 s a
@@ -404,7 +404,7 @@ search 328 to 364 s, macro 1,421 s, regulator_dc 15 to 46 s.
 - **The canaries sit above the array by more than 100 mV at most corners** at the default SKEW (see Canary
   tracking), against the project's own aim of at most 100 mV.
 - **The controller draws no current in the sleep testbench**, since it is RTL in co-simulation.
-- **The sign-off costs 332.7 CPU minutes against its aim of 240** (CI run at commit c8a3856), and would not
+- **The sign-off costs 338.1 CPU minutes against its aim of 240** (CI run at commit 3600538), and would not
   land within 120 minutes on 2 cores. Retention's full-array part is the place to look: 0.15 s a time point on
   the extracted array, ten runs. Neither a preset start in sleep (Sign-off within its CI budget) nor a cheaper
   array view for it has been found yet.
